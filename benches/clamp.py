@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""clamp: highest ring supply over enable, with the ring stalled, and with vctrl at the 3.3 V rail."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import numpy as np
+
+from tulipring import spice, vco, waveform
+
+EDGE = 100e-12
+EN_RISE = 2e-9
+ENABLE_STOP = 250e-9
+RAIL_STOP = 120e-9
+DISABLE_AT = 5e-9
+DISABLE_READ = 1e-6
+
+# A stiff source on V+ stops the ring, as a stuck node would.
+STALL = "vstall xvco.vp 0 0\n"
+
+
+def case(corner, name, control, enable=None, stalled=False, stop=ENABLE_STOP):
+    body = vco.fixture(corner, control, enable=enable) + (STALL if stalled else "") + vco.transient(stop, name)
+    spice.run(corner, name, body, f"clamp {name}")
+    data = waveform.read_wrdata(corner.folder / f"{name}.txt")
+    vring, vrep = data["v(xvco.vring)"], data["v(xvco.vrep)"]
+    peak = int(np.argmax(vring))
+    tail = data["time"] >= data["time"][-1] - 20e-9
+    print(f"{name}: vring peak {vring[peak]:.4f} V at {data['time'][peak] * 1e9:.1f} ns, "
+          f"final vring {vring[tail].mean():.4f} V, vring - vrep {1e3 * (vring[tail] - vrep[tail]).mean():+.1f} mV")
+    return float(vring[peak])
+
+
+def main():
+    corner = spice.Corner()
+    rail = corner.vdd33
+    enable = f"pwl(0 0 {EN_RISE:.4e} 0 {EN_RISE + EDGE:.4e} {corner.vdd})"
+    peaks = [
+        case(corner, "enable", 1.3, enable),
+        case(corner, "enable_stalled", 1.3, enable, stalled=True),
+        case(corner, "rail", rail, stop=RAIL_STOP),
+        case(corner, "rail_stalled", rail, stalled=True, stop=RAIL_STOP),
+        case(corner, "rail_enable_stalled", rail, enable, stalled=True),
+    ]
+
+    # disable from 1.3 V: the ring supply must be empty 1 us later
+    name = "disable"
+    enable = f"pwl(0 {corner.vdd} {DISABLE_AT:.4e} {corner.vdd} {DISABLE_AT + EDGE:.4e} 0)"
+    stop = DISABLE_AT + DISABLE_READ + 5e-9
+    body = vco.fixture(corner, 1.3, enable=enable) + vco.transient(stop, name, step="20p")
+    spice.run(corner, name, body, "clamp disable")
+    data = waveform.read_wrdata(corner.folder / f"{name}.txt")
+    after = data["time"] <= DISABLE_AT + DISABLE_READ
+    print(f"disable: vring {data['v(xvco.vring)'][after][-1] * 1e3:.2f} mV and vrep "
+          f"{data['v(xvco.vrep)'][after][-1] * 1e3:.2f} mV, 1 us after en falls")
+
+    print(f"vring_max_v = {max(peaks):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waveform.WaveformError) as error:
+        sys.exit(f"clamp: {error}")

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand.
+They worked concrete cases through it and reported the faults they could show. A second reading of the
+plan added three cases (C1 to C3 below). Nothing in the review itself was simulated; the last column
+names the bench or run that now covers each finding. Severity is *blocks* (a binding row cannot be met),
+*risks* (a row may be missed) or *margin*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A replica stage held static draws a current that does not track the ring's switching current
+       (C·vring·f), so vring drifts 0.3 V or more away from vrep across the band.
+     - blocks
+     - The replica is a 1/8 copy of each ring stage, driven from the ring node its original sees and loaded
+       by 1/8 of the original load, so it draws I_ring/8 at the ring's own frequency. vrep has its own
+       filter capacitor.
+     - ``tune`` prints vring − vctrl and vring − vrep at every step, at each corner.
+   * - R2
+     - At vctrl = 0.4 V the followers carry nanoamps, their gm collapses and the vrep pole falls far
+       below the crossover.
+     - blocks
+     - Constant sinks mirrored from ``tulip_bias`` (10 uA on vrep, 80 uA on vring) keep both followers
+       conducting and give both nodes a path down.
+     - ``loop`` at vctrl = 0.4 and 0.6 V, every corner.
+   * - R3
+     - A clamp on vrep lets vring reach 1.4 to 1.5 V whenever the ring is static, and nothing empties
+       vring when disabled.
+     - blocks
+     - The clamp comparator senses vring itself and pulls vg down above vclamp. The vring sink and an
+       enable pull-down take vring to 0 V. The clamp loop has its own phase-margin row.
+     - ``clamp``: enable, stalled ring, vctrl at the 3.3 V rail, and a disable case reading vring 1 us
+       after en falls. ``loop`` prints the clamp margin.
+   * - R4
+     - A soft minimum of vctrl and vclamp at the amplifier input bends the top of the band and raises the
+       gain ratio by up to 1.8 times at ss_hot.
+     - risks
+     - The vctrl pair stays linear to 1.3 V. The clamp is a separate comparator on vg.
+     - ``tune`` with 20 mV steps across the band, every corner.
+   * - R5
+     - A tail current fixed by the bias makes the amplifier slower with supply while the inverters get
+       faster, giving a gain ratio of 3.4 to 3.9.
+     - risks
+     - The tail gate sits on vring, so the tail current scales with the supply like the inverters.
+     - A ring-alone sweep over vring at ss_hot, ff_hot, ss_cold and tt (recorded in the datasheet), then
+       ``tune``.
+   * - R6
+     - Forced ring states set with ``uic`` collapse within 60 ps, and without it the ring starts before en
+       acts, so both forced cases replay the cold start.
+     - risks
+     - Forced states are set by ``.ic`` on Vo, V+ and V− with en high and the regulator settled in the
+       operating point, and are timed from their release. The cold start from en is a separate case.
+     - ``start`` reads the forced nodes 10 ps after release and stops with an error if they are not at
+       their forced levels.
+   * - R7
+     - Near vctrl = 0.4 V the ring runs far below threshold and the shaper never toggles clk, so a figure
+       read at clk there has nothing to measure.
+     - risks
+     - The tuning figures come from the continuous curve of the ring itself, walking down from 1.3 V. A
+       window without crossings is reported as stopped, apart from a truncated waveform.
+     - ``tune`` prints ring and clk frequency at 0.4 and 0.6 V. The extractor's tests cover a stopped and a
+       truncated window.
+   * - R8
+     - The first bench plan needed 450 to 1,120 CPU-minutes and single runs past the run limit.
+     - blocks
+     - Staircase transients in place of separate decks, short searches, and dense sweeps as make targets.
+       The budget is 240 CPU-minutes for a whole run and 15 minutes for any one run.
+     - ``signoff sim`` of each bench at tt, timed (README).
+   * - R9
+     - At about 5 GHz/V of control gain, the planned 10 mV/V of vring sensitivity gives 53 MHz/V of
+       pushing, over the limit.
+     - risks
+     - Budget vring's rail sensitivity against the measured gain (4.5 mV/V or less). The followers' drains
+       sit under cascodes.
+     - ``push`` prints the gain at 1.5 GHz and dvring/dvdd33 beside the pushing figure.
+   * - R10
+     - The start budget left out the level shifter and the shaper's re-centring, which bring the chain to
+       180 to 200 ns at ss_cold.
+     - risks
+     - The chain is budgeted at 150 ns: level shift 10, bias 50, vring 50, shaper 10, ring 20.
+     - ``start`` prints the time of en33, the bias at 90 %, vring settled and the first ring edge.
+   * - R11
+     - With vdd absent while vdd33 ramps, the level shifter can settle with en33 high, and at ss, −20 C,
+       vdd = 1.08 V and vdd33 = 3.6 V its inputs have 0.26 V of overdrive.
+     - margin
+     - A long-channel pull-down on en33 held by en33b, gate capacitors that bias the latch toward en33 low,
+       and wide hv pull-downs against weak long PMOS loads.
+     - Run outside CI, ``make powerup``: vdd33 ramps to 3.6 V in 1 us and 100 us with vdd at 0.
+   * - R12
+     - The 50 MHz rail tone reaches vring through the followers' Cgd and DIBL, giving −14 to −22 dBc
+       against the stretch row's −40 dBc.
+     - margin
+     - Both followers sit under sg13_hv cascodes whose gate is vdd33 through an RC low-pass (about 5 MHz).
+     - Not built: the 50 MHz block simulation belongs to the model bench, which is pending.
+   * - C1
+     - vrep has no pull-down, so after running at vctrl = 1.25 V a quick re-enable at the 1.0 GHz point
+       starts with vrep near 1 V, and the amplifier holds vg low for about 140 ns more.
+     - risks
+     - An enable pull-down on vrep, beside those on vg and vring.
+     - ``start`` case ``reenable``: disable at vctrl = 1.25 V, move vctrl to the 1.0 GHz point and enable
+       again 100 ns later.
+   * - C2
+     - The regulator and clamp loops both drive vg. With vctrl near vclamp both input pairs are near
+       balance and their gains add, so the combined margin can fall below 50 degrees while each loop's own
+       row passes. The 1.3 V point measures an overdriven amplifier.
+     - risks
+     - The regulator is measured at 1.2 V in place of 1.3 V, and both loops together are measured with the
+       break at vg while vctrl steps through the handover (1.15 to 1.3 V). The worst of these is the
+       figure of ``loop_phase_margin``.
+     - ``loop``
+   * - C3
+     - vclamp's 3 % tolerance and half the vring ripple already reach 1.30 V before the comparator's
+       offset and overdrive, and the mismatch row runs only at tt, where vclamp is nominal.
+     - risks
+     - Nominal vclamp is 1.22 V, which still clears the 1.15 V needed at ss_hot. Tolerance, ripple, offset
+       and overdrive are budgeted separately.
+     - ``clamp`` at every corner and on six mismatch samples at tt. A mismatch run at the corner with the
+       highest vclamp is not built yet and stands in ``signoff/pending``.

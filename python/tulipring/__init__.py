@@ -1,0 +1,1 @@
+"""Tulip-ring measurement helpers."""

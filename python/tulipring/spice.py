@@ -1,0 +1,105 @@
+"""Write ngspice decks around the sign-off header and netlist, run them, and read back their figures."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+TOP = ROOT / "spice" / "tulip_vco.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    """The corner that signoff runs this bench at, read from its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vdd33 = float(environ["SIGNOFF_VDD33"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this bench through signoff sim or signoff run") from None
+        # signoff reads the netlist path to see that the figures are this circuit's
+        self.cells = self.netlist.read_text()
+
+
+def supplies(corner, vdd33=None):
+    """Rails through their source resistance, the enable input and the clock load."""
+    return f"""
+vsupply33 supply33 0 {corner.vdd33 if vdd33 is None else vdd33}
+rsupply33 supply33 vdd33 0.5
+vsupply supply 0 {corner.vdd}
+rsupply supply vdd 0.5
+cload clk 0 100f
+"""
+
+
+def run(corner, name, body, title=None):
+    """Run one deck in the bench's folder and return its log."""
+    deck = corner.folder / f"{name}.sp"
+    text = [
+        f"* {title or name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {TOP}",
+        ".option method=gear reltol=1e-4",
+        body.strip(),
+        ".end",
+    ]
+    deck.write_text("\n".join(text) + "\n")
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    output = log.read_text(errors="replace")
+    errors = [line for line in output.splitlines()
+              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{deck.name}: {errors[0] if errors else 'ngspice exit ' + str(result.returncode)}"
+                              f" (see {log})")
+    return output
+
+
+def figures(output, names):
+    """The last value printed under each name; a missing one is an error."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"no value printed for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def staircase(levels, first, step):
+    """PWL points for a source that holds each level for `step` seconds (the first for `first`)."""
+    points, time = [], 0.0
+    for index, level in enumerate(levels):
+        if index:
+            points.append(f"{time:.4e} {levels[index - 1]:.4f}")
+            time += 100e-12
+        points.append(f"{time:.4e} {level:.4f}")
+        time += first if index == 0 else step
+    points.append(f"{time:.4e} {levels[-1]:.4f}")
+    return " ".join(points), time
+
+
+def windows(count, first, step, window):
+    """Measurement window of each level of a staircase: the last `window` seconds of its hold."""
+    spans, end = [], 0.0
+    for index in range(count):
+        end += (first if index == 0 else step) + (100e-12 if index else 0.0)
+        spans.append((end - window, end))
+    return spans

@@ -1,0 +1,196 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from tulipring.waveform import (  # noqa: E402
+    TruncatedError,
+    WaveformError,
+    crossings,
+    duty_extremes,
+    gain_ratio,
+    low_end,
+    measure_tone,
+    read_wrdata,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+LEVEL = 0.6
+
+
+def trace(name, column="v(out)"):
+    columns = read_wrdata(CASES / name)
+    return columns["time"], columns[column]
+
+
+# reading
+
+def test_columns_by_name():
+    columns = read_wrdata(CASES / "tone.txt")
+    assert list(columns) == ["time", "v(out)", "v(outb)"]
+    assert len(columns["time"]) == len(columns["v(outb)"]) > 100
+
+
+def test_unknown_column():
+    columns = read_wrdata(CASES / "tone.txt")
+    with pytest.raises(WaveformError, match="v\\(nope\\)"):
+        columns["v(nope)"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_field.txt", "non-numeric"),
+    ("garbled_nan.txt", "nan"),
+    ("garbled_time.txt", "not increasing"),
+    ("garbled_row.txt", "fields"),
+    ("no_names.txt", "no column names"),
+    ("one_sample.txt", "too few samples"),
+    ("empty.txt", "empty"),
+    ("missing.txt", "cannot read"),
+])
+def test_bad_file(name, message):
+    with pytest.raises(WaveformError, match=message):
+        read_wrdata(CASES / name)
+
+
+def test_zero_byte_file(tmp_path):
+    path = tmp_path / "zero.txt"
+    path.write_text("")
+    with pytest.raises(WaveformError, match="empty"):
+        read_wrdata(path)
+
+
+# crossings
+
+def test_crossings_interpolate():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 1.0, 1.0, 0.2, 0.0]
+    assert crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+    assert crossings(t, v, 0.25, "fall") == pytest.approx([2.0 + 0.75 / 0.8])
+
+
+def test_crossings_bad_edge():
+    with pytest.raises(ValueError):
+        crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+# tone
+
+def test_tone():
+    tone = measure_tone(*trace("tone.txt"), LEVEL, 0.5e-9, 5.5e-9)
+    assert tone.status == "running"
+    assert tone.freq_hz == pytest.approx(1.37e9, rel=1e-6)
+    assert tone.duty == pytest.approx(0.40, abs=1e-6)
+    assert tone.cycles == 6
+
+
+def test_doubled_period():
+    fast = measure_tone(*trace("tone.txt"), LEVEL, 0.5e-9, 5.5e-9)
+    slow = measure_tone(*trace("slow.txt"), LEVEL, 1.0e-9, 11.0e-9)
+    assert slow.freq_hz == pytest.approx(0.685e9, rel=1e-6)
+    assert slow.freq_hz == pytest.approx(fast.freq_hz / 2, rel=1e-7)
+    assert slow.duty == pytest.approx(0.40, abs=1e-6)
+
+
+def test_inverted_edges():
+    tone = measure_tone(*trace("tone.txt", "v(outb)"), LEVEL, 0.5e-9, 5.5e-9)
+    assert tone.freq_hz == pytest.approx(1.37e9, rel=1e-6)
+    assert tone.duty == pytest.approx(0.60, abs=1e-6)
+
+
+def test_too_few_cycles():
+    tone = measure_tone(*trace("tone.txt"), LEVEL, 0.5e-9, 5.5e-9, min_cycles=7)
+    assert (tone.status, tone.freq_hz, tone.duty, tone.cycles) == ("stopped", 0.0, 0.0, 6)
+
+
+def test_window_slack():
+    t, v = trace("tone.txt")
+    tone = measure_tone(t, v, LEVEL, t[0] - 0.5 * (t[1] - t[0]), t[-1] + 0.5 * (t[-1] - t[-2]))
+    assert tone.status == "running"
+
+
+# truncated or stopped
+
+def test_truncated_end():
+    with pytest.raises(TruncatedError, match="data ends at 2.99.*e-09 s, before the window end 5.5e-09 s"):
+        measure_tone(*trace("truncated.txt"), LEVEL, 0.5e-9, 5.5e-9)
+
+
+def test_truncated_start():
+    with pytest.raises(TruncatedError, match="data starts at 0 s, after the window start -1e-10 s"):
+        measure_tone(*trace("tone.txt"), LEVEL, -0.1e-9, 5.5e-9)
+
+
+def test_stopped():
+    tone = measure_tone(*trace("stuck.txt"), LEVEL, 0.2e-9, 1.8e-9)
+    assert (tone.status, tone.freq_hz, tone.duty, tone.cycles) == ("stopped", 0.0, 0.0, 0)
+
+
+def test_stopped_but_truncated():
+    with pytest.raises(TruncatedError):
+        measure_tone(*trace("stuck.txt"), LEVEL, 0.2e-9, 3.0e-9)
+
+
+# tuning curve
+
+STEEP_FIRST = ([0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4], [0.1e9, 0.9e9, 1.5e9, 1.7e9, 1.8e9, 2.1e9, 2.15e9])
+STEEP_LAST = ([0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4], [0.1e9, 0.9e9, 1.0e9, 1.1e9, 1.3e9, 1.9e9, 2.3e9])
+
+
+@pytest.mark.parametrize("x, f", [STEEP_FIRST, STEEP_LAST])
+def test_gain_ratio(x, f):
+    # Both curves span 0.5 to 3 GHz/V inside the band. The 4 GHz/V segment below it and, in the first curve,
+    # the 0.25 GHz/V segment above it must be ignored.
+    assert gain_ratio(x, f) == pytest.approx(6.0, rel=1e-9)
+    assert gain_ratio(x[::-1], f[::-1]) == pytest.approx(6.0, rel=1e-9)
+    order = [3, 0, 5, 1, 6, 4, 2]
+    assert gain_ratio(np.take(x, order), np.take(f, order)) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_gain_ratio_folds_back():
+    with pytest.raises(WaveformError, match="folds back"):
+        gain_ratio([0.4, 0.6, 0.8, 1.0], [1.1e9, 1.5e9, 1.4e9, 1.9e9])
+
+
+def test_gain_ratio_one_segment():
+    with pytest.raises(WaveformError, match="two are needed"):
+        gain_ratio([0.4, 0.6, 0.8], [0.5e9, 0.8e9, 1.2e9])
+
+
+LOW_END_X = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+LOW_END_F = [0.3e9, 0.0, 0.95e9, 0.9e9, 1.2e9, 1.5e9]
+LOW_END_RUNNING = [True, False, True, True, True, True]
+
+
+def test_low_end():
+    # The spurious 0.3 GHz point below the stopped one is not part of the curve.
+    assert low_end(LOW_END_X, LOW_END_F, LOW_END_RUNNING) == 0.9e9
+    assert low_end(LOW_END_X[::-1], LOW_END_F[::-1], LOW_END_RUNNING[::-1]) == 0.9e9
+
+
+def test_low_end_status_strings():
+    status = ["running" if running else "stopped" for running in LOW_END_RUNNING]
+    assert low_end(LOW_END_X, LOW_END_F, status) == 0.9e9
+
+
+def test_low_end_all_running():
+    assert low_end([0.4, 0.8], [0.7e9, 1.4e9], [True, True]) == 0.7e9
+
+
+def test_low_end_top_stopped():
+    with pytest.raises(WaveformError, match="stopped"):
+        low_end([0.4, 0.8], [0.7e9, 0.0], [True, False])
+
+
+def test_duty_extremes():
+    f = [0.9e9, 1.2e9, 1.5e9, 1.8e9, 2.5e9]
+    duty = [0.30, 0.45, 0.50, 0.55, 0.70]
+    assert duty_extremes(f, duty) == (0.45, 0.55)
+    assert duty_extremes(f[::-1], duty[::-1]) == (0.45, 0.55)
+
+
+def test_duty_extremes_none_in_band():
+    with pytest.raises(WaveformError, match="no point"):
+        duty_extremes([0.5e9, 2.5e9], [0.5, 0.5])

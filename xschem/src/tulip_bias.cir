@@ -1,0 +1,59 @@
+.subckt tulip_bias vdd33 vss en33 en33b vclamp vsink iea
+* core mirror
+XM1 pa vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ self-cascode bottom, 4 uA unit
+XM2 vcas vp pa vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ 5x the bottom W/L, holds its drain near 0.2 V
+XM3 pb vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ matches XM1
+XM4 vp vp pb vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ matches XM2, mirror diode
+* cascoded core pair
+XR1 vcas cas1 vss rppd w=0.5e-6 l=27.9e-6 m=1 b=0 $ with XR2, XR3 sets vcas 0.17 V above vn
+XR2 cas1 cas2 vss rppd w=0.5e-6 l=27.9e-6 m=1 b=0 $ cascode offset, unit of XR4
+XR3 cas2 vn vss rppd w=0.5e-6 l=27.9e-6 m=1 b=0 $ cascode offset, unit of XR4
+XM5 vn vcas na vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1 $ cascode, gives XM6 the drain voltage of XM8
+XM6 na vn ea vss sg13_hv_nmos w=4u l=1u ng=1 m=1 $ near weak inversion for a fast loop
+XM7 vp vcas nb vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1 $ matches XM5, shields XM8 from vdd33
+XM8 nb vn eb vss sg13_hv_nmos w=4u l=1u ng=1 m=1 $ matches XM6
+* delta-VBE emitters
+XR4 eb rb vss rppd w=0.5e-6 l=27.9e-6 m=1 b=0 $ 55 mV delta-VBE over 4 uA
+XQ1 vss vss ea pnpMPA a=2p p=6u m=1 $ unit emitter
+XQ2 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+XQ3 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+XQ4 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+XQ5 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+XQ6 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+XQ7 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+XQ8 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+XQ9 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
+* clamp reference
+XM9 pc vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ matches XM1, 4 uA
+XM10 vclamp vp pc vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ matches XM2
+XR5 vclamp clamp1 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, eight units total 8.2x XR4
+XR6 clamp1 clamp2 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR7 clamp2 clamp3 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR8 clamp3 clamp4 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR9 clamp4 clamp5 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR10 clamp5 clamp6 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR11 clamp6 clamp7 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR12 clamp7 ec vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XQ10 vss vss ec pnpMPA a=2p p=6u m=1 $ two units set 1.22 V near zero TC
+XQ11 vss vss ec pnpMPA a=2p p=6u m=1 $ two units set 1.22 V near zero TC
+* sink and amplifier outputs
+XM11 vsink vp vdd33 vdd33 sg13_hv_pmos w=2.65u l=0.6u ng=1 m=1 $ 10 uA at tt into XM12
+XM12 vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 $ same unit as the core sinks
+XM13 iea vp vdd33 vdd33 sg13_hv_pmos w=2.5u l=0.6u ng=1 m=1 $ 9.3 uA at tt, centred in the corner spread
+* start-up kick
+XM14 vdd33 vn sense vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 $ follower, trips once vn nears its final value
+XM15 sense en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ clears sense while disabled
+XM16 kick sense vdd33 vdd33 sg13_hv_pmos w=0.5u l=1u ng=1 m=1 $ weak pull-up for a low trip point
+XM17 kick sense vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 $ strong pull-down for a low trip point
+XM18 sense kick vdd33 vdd33 sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 $ latches sense high, no current after start
+XM19 vdd33 kick kick_mid vss sg13_hv_nmos w=1u l=1u ng=1 m=1 $ lifts vn in a few ns
+XM20 vp kick kick_mid vss sg13_hv_nmos w=0.8u l=1u ng=1 m=1 $ pulls vp along, sized against overshoot
+XM21 kick_mid en33 vn vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 $ gates the kick with en33
+* disable switches
+XM22 vp en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ turns every mirror output off
+XM23 vn en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ turns the core pair off
+XM24 vsink en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ pulls the sink gates to vss
+XM25 ea en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
+XM26 eb en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
+XM27 ec en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
+.ends
