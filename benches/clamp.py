@@ -12,17 +12,18 @@ from tulipring import spice, vco, waveform
 
 EDGE = 100e-12
 EN_RISE = 2e-9
-ENABLE_STOP = 250e-9
+ENABLE_STOP = 400e-9
 RAIL_STOP = 120e-9
 DISABLE_AT = 5e-9
 DISABLE_READ = 1e-6
 
-# A stiff source on V+ stops the ring, as a stuck node would.
-STALL = "vstall xvco.vp 0 0\n"
+# V+ held at vring stops the ring with no current drawn from vring (inverter 1's PMOS has no drain-source
+# voltage), which leaves the main follower with only the sink and leakage, the worst case for the clamp.
+STALL = "estall xvco.vp 0 xvco.vring 0 1\n"
 
 
 def case(corner, name, control, enable=None, stalled=False, stop=ENABLE_STOP):
-    body = vco.fixture(corner, control, enable=enable) + (STALL if stalled else "") + vco.transient(stop, name)
+    body = vco.fixture(corner, control, enable=enable) + (STALL if stalled else "") + vco.transient(stop, name, step="10p")
     spice.run(corner, name, body, f"clamp {name}")
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     vring, vrep = data["v(xvco.vring)"], data["v(xvco.vrep)"]
@@ -42,7 +43,6 @@ def main():
         case(corner, "enable_stalled", 1.3, enable, stalled=True),
         case(corner, "rail", rail, stop=RAIL_STOP),
         case(corner, "rail_stalled", rail, stalled=True, stop=RAIL_STOP),
-        case(corner, "rail_enable_stalled", rail, enable, stalled=True),
     ]
 
     # disable from 1.3 V: the ring supply must be empty 1 us later

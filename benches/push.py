@@ -13,8 +13,8 @@ from tulipring import spice, vco, waveform
 TARGET = 1.5e9
 STEP = 0.1
 RAIL = (3.0, 3.6)
-FIRST = 120e-9
-HOLD = 180e-9
+FIRST = 300e-9
+HOLD = 250e-9
 WINDOW = 20e-9
 
 
@@ -23,7 +23,7 @@ def main():
     control, gain = vco.find_control(corner, TARGET)
     print(f"vctrl for 1.5 GHz: {control:.4f} V, control gain there {gain / 1e9:.3f} GHz/V")
 
-    levels = [max(RAIL[0], corner.vdd33 - STEP), corner.vdd33, min(RAIL[1], corner.vdd33 + STEP)]
+    levels = [corner.vdd33, max(RAIL[0], corner.vdd33 - STEP), min(RAIL[1], corner.vdd33 + STEP)]
     pwl, stop = spice.staircase(levels, FIRST, HOLD)
     body = vco.fixture(corner, f"{control:.5f}", vdd33=f"pwl({pwl})") + vco.transient(stop, "push")
     spice.run(corner, "push", body, "push vdd33 steps")
@@ -42,7 +42,7 @@ def main():
         rows.append((level, vring, tone.freq_hz, power))
         print(f"vdd33 {level:.2f} V: vring {vring:.5f} V, f {tone.freq_hz / 1e9:.5f} GHz, power {power * 1e3:.3f} mW")
 
-    low, (_, _, _, power), high = rows
+    (_, _, _, power), low, high = rows
     span = high[0] - low[0]
     print(f"dvring_dvdd33_mv_per_v = {1e3 * (high[1] - low[1]) / span:.3f}")
     print(f"static_mhz_per_v = {abs(high[2] - low[2]) / span / 1e6:.3f}")

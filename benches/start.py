@@ -62,7 +62,7 @@ def chain(data, corner, t_en):
 
 def enable_case(corner, name, enable, control, t_en, stop):
     probes = vco.PROBES + ["v(xvco.en33)", "v(xvco.vsink)"]
-    body = vco.fixture(corner, control, enable=enable) + vco.transient(stop, name, probes)
+    body = vco.fixture(corner, control, enable=enable) + vco.transient(stop, name, probes, step="10p")
     spice.run(corner, name, body, f"start {name}")
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     steady = steady_time(data["time"], data["v(clk)"], corner.vdd / 2, t_en)
@@ -77,7 +77,7 @@ def state_case(corner, name, state, control):
     nodes = {"vo": vco.RING[0], "vp": vco.RING[1], "vm": vco.RING[2]}
     force = " ".join(f"v({nodes[key]})={high * bit:.3f}" for key, bit in state.items())
     probes = vco.PROBES + [f"v({node})" for node in vco.RING]
-    body = vco.fixture(corner, control) + f".ic {force}\n" + vco.transient(STATE_STOP, name, probes)
+    body = vco.fixture(corner, control) + f".ic {force}\n" + vco.transient(STATE_STOP, name, probes, step="10p")
     spice.run(corner, name, body, f"start {name}")
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     time = data["time"]

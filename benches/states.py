@@ -25,7 +25,7 @@ def release(corner, name, control, state):
         # .ic without uic: the operating point holds the ring nodes and settles the regulator around them
         body += ".ic " + " ".join(f"v({node})={high * bit:.3f}" for node, bit in zip(vco.RING, state)) + "\n"
     probes = vco.PROBES + [f"v({node})" for node in vco.RING]
-    body += vco.transient(STOP, name, probes)
+    body += vco.transient(STOP, name, probes, step="10p")
     spice.run(corner, name, body, f"states {name}")
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     time = data["time"]

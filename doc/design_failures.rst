@@ -1,0 +1,65 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed. Figures come from block decks run while the
+cells were designed, at the corner named; they are not part of the sign-off.
+
+Clock duty cycle off centre with the shaper on V−
+-------------------------------------------------
+With the shaper on inverter 2's output (V−), clk's duty cycle was 53 to 54 % at tt over 1.0 to 2.2 GHz
+(core, shaper and buffer with vring from an ideal source). V− spends about 55 % of each period below its
+own mean, and the self-biased inverter slices at the mean, so the error reaches clk unchanged. V+ is
+nearly the mirror image (53 % above its mean), so the shaper now taps V+. The same deck then gave 48.5 to
+50.2 %. The replica's wire loads moved with the tap.
+
+Bias settling too slow in its first cut
+---------------------------------------
+The first bias core settled with a 25 ns time constant, which put vclamp's start at 91 ns at ss_hot. Long hv
+devices on the mirror gate line and a core loop gain near 1 were the cause. Short devices, a self-cascoded
+PMOS mirror and an NMOS pair near weak inversion bring the time constant to 8 to 9 ns.
+
+vclamp moving with vdd33
+------------------------
+With short devices, vclamp moved by up to ±5 % across corners. The drains of the NMOS pair differed and
+tracked vdd33, which put 2 to 5 mV of offset on a 55 mV ΔVBE. Cascodes whose gate sits a resistor drop
+above vn now hold both drains equal, and vclamp stays within ±1.1 % over the four corners.
+
+Bias start-up releasing too early
+---------------------------------
+The first start-up sensed a copy of the mirror current, so its own kick current tripped it. At ss_cold the
+start took 45 to 78 ns, or overshot to 2 V when the kick was made stronger. The start-up now senses vn
+through a follower and latches, and the kick is split between raising vn and pulling vp. Biasing the NMOS
+cascodes from the clamp branch was also tried and dropped, because it created a second state in which the
+block never started.
+
+Slow bias restart after a short disable
+---------------------------------------
+After 100 ns disabled, the bias took 64 ns to restart at ss_cold, because the emitter nodes kept their
+charge. en33b pull-downs on the three emitter nodes bring the restart to 4 to 6 ns.
+
+Clamp beside the amplifier with no integral action
+--------------------------------------------------
+A plain proportional clamp comparator on vg forced a choice between a static window of 40 to 100 mV
+above vclamp and a clamp loop that rang with the ring running. The clamp now integrates vring − vclamp on
+a 0.73 pF capacitor, so its static level sits at vclamp (1.2195 to 1.2198 V for vctrl from 1.3 to 3.3 V
+at tt, error-amplifier block deck).
+
+Clamp integrator wind-up
+------------------------
+The integrator started an enable charged to 1.5 V and left idle slowly. It is now reset when disabled,
+and a pre-bias device holds it just below the pull-down onset while idle. That device kept feeding the
+reset integrator for microseconds after disable, so its bias node is pulled to vss when disabled too.
+
+A hidden clamp mode seen only with the loop broken at vg
+--------------------------------------------------------
+Broken at its vring sense input, the clamp loop showed 73 degrees, but a poorly damped 150 MHz mode
+(peaking of 2.6 times, about 33 degrees) appeared when the loop was broken at vg, where both paths are
+inside. Every compensation choice is now judged with the break at vg, by gain margin and by ringing in a
+transient. The loop bench measures the handover at vg for the same reason.
+
+Clamp overshoot with vctrl at the rail
+--------------------------------------
+With the integrator alone, driving vctrl to 3.3 V overshot vring to 1.33 to 1.35 V, because the
+integrator is slow against the 11 MHz pole of vring when the ring is stalled. A fast comparator with a
+7.5 uA tail now adds a proportional pull-down from a pre-biased node, which brings the peak to 1.25 to
+1.27 V across the four corners (block deck with a modelled core).
