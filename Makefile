@@ -40,3 +40,11 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# runs kept outside CI, recorded in doc/runs.rst
+.PHONY: powerup ring-sweep
+powerup: netlists
+	$(PYTHON) benches/extra/powerup.py
+
+ring-sweep: netlists
+	$(PYTHON) benches/extra/ring_sweep.py

@@ -103,3 +103,42 @@ def windows(count, first, step, window):
         end += (first if index == 0 else step) + (100e-12 if index else 0.0)
         spans.append((end - window, end))
     return spans
+
+
+def standalone(corner_name, folder):
+    """A Corner for runs outside signoff: the kit's model sections for one corner of the locked limits."""
+    import tomllib
+
+    limits = tomllib.loads((ROOT / "signoff" / "tulip_ring.limits.toml").read_text())
+    table = {row["name"]: row for row in limits["corner"]}
+    if corner_name not in table:
+        raise SimulationError(f"no corner {corner_name} in the limits; there are {', '.join(table)}")
+    row = table[corner_name]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    sections = {"res": "typ", "cap": "typ", "hbt": "typ"}
+    sections.update({key: row[key] for key in sections if key in row})
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f"* {corner_name}",
+        f".lib {models}/models/cornerMOSlv.lib mos_{row['process']}",
+        f".lib {models}/models/cornerMOShv.lib mos_{row['process']}",
+        f".lib {models}/models/cornerRES.lib res_{sections['res']}",
+        f".lib {models}/models/cornerCAP.lib cap_{sections['cap']}",
+        f".lib {models}/models/cornerHBT.lib hbt_{sections['hbt']}",
+        f".temp {row['temp']}",
+        f".param vdd={row['vdd']}",
+        f".param vdd33={row['params']['vdd33']}",
+    ]) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in CELLS))
+    (folder / ".spiceinit").write_text("".join(f"osdi {models}/osdi/{name}.osdi\n"
+                                               for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+                   "SIGNOFF_CORNER": corner_name, "SIGNOFF_VDD": str(row["vdd"]),
+                   "SIGNOFF_VDD33": str(row["params"]["vdd33"]), "SIGNOFF_TEMP": str(row["temp"])})
+
+
+CELLS = ["tulip_core", "tulip_error_amp", "tulip_bias", "tulip_level_shift", "tulip_shaper", "tulip_buffer"]
