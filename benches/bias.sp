@@ -1,11 +1,11 @@
 * tulip_bias start-up from the zero-current state
 
-* supply and enable
+* supplies, and enable through the level shifter
 vsupply vdd33 0 {vdd33}
-venable en33_src 0 pwl(0 0 20n 0 20.1n {vdd33})
-venableb en33b_src 0 pwl(0 {vdd33} 20n {vdd33} 20.1n 0)
-rgate en33_src en33 200
-rgateb en33b_src en33b 200
+vlogic vdd 0 {vdd}
+venable en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+renable en_src en 1k
+xshift vdd33 vdd 0 en en33 en33b tulip_level_shift
 
 xbias vdd33 0 en33 en33b vclamp vsink iea tulip_bias
 

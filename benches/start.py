@@ -88,7 +88,9 @@ def state_case(corner, name, state, control):
             raise waveform.WaveformError(f"{name}: {key} is {read[key]:.3f} V at release, "
                                          f"not at its forced level {bit * high:.3f} V")
     steady = steady_time(time, data["v(clk)"], corner.vdd / 2, 0.0)
-    t_osc = steady * 1e9 if steady is not None else STATE_STOP * 1e9
+    if steady is None:
+        raise waveform.WaveformError(f"{name}: no steady oscillation within {STATE_STOP * 1e9:.0f} ns of release")
+    t_osc = steady * 1e9
     held = ", ".join(f"{key} {value:.3f} V" for key, value in read.items())
     print(f"{name}: t_osc {t_osc:.1f} ns; at release {held}, vring {vring:.3f} V")
     return t_osc

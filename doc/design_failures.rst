@@ -63,3 +63,24 @@ With the integrator alone, driving vctrl to 3.3 V overshot vring to 1.33 to 1.35
 integrator is slow against the 11 MHz pole of vring when the ring is stalled. A fast comparator with a
 7.5 uA tail now adds a proportional pull-down from a pre-biased node, which brings the peak to 1.25 to
 1.27 V across the four corners (block deck with a modelled core).
+
+Pushing and enable time of the regulator (open)
+-----------------------------------------------
+The first whole-VCO runs at tt miss two binding rows: static pushing and the start time. Both come from the
+error amplifier. Its DC gain is about 35 dB, so vrep − vctrl moves with the operating point, and its
+output mirror moves vg with vdd33, which leaves vring 13 to 30 mV/V sensitive to the rail against a budget
+of 4.5 mV/V. Its output slews at about 17 mV/ns (40 uA into the 2.4 pF compensation capacitor), and the
+pbias branch charges 0.2 pF of gate load from 2.5 uA, so vring takes 180 to 230 ns after en to settle.
+The compensation's pole-zero pair near 5 MHz also leaves a settling tail of 30 to 60 ns after every step.
+
+Attempt 1, in a block deck around the whole VCO at tt (not yet in the cell): cascodes on the output mirrors,
+a slew boost that switches on only when more than 75 % of the tail is on the vrep side, and a 10 uA pbias
+branch. DC gain rose to 52 to 54 dB and the rail sensitivity fell below 1 mV/V, but vring still took 142 ns
+to settle after en33, the worst phase margin at tt fell to 51 degrees, and the PMOS cascode costs 0.4 V of
+vg headroom, which ss_cold cannot spare. A 1.6 pF variant settled in 67 ns but overshot by 170 mV and
+left 49.8 degrees at the handover. Neither is adopted, and both rows stay in ``signoff/pending``.
+The next attempt should feed the boost into vg through a small resistor or preset the compensation
+node, and keep the output swing.
+
+The same runs showed vclamp from ``tulip_bias`` rising to about 1.35 V near 70 ns after enable and taking
+over 150 ns to return to 1.22 V, which lengthens the start whenever vctrl is above the clamp level.

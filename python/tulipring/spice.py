@@ -52,7 +52,6 @@ def run(corner, name, body, title=None):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {TOP}",
-        ".option method=gear reltol=1e-4",
         body.strip(),
         ".end",
     ]
@@ -62,8 +61,10 @@ def run(corner, name, body, title=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
                                 stderr=subprocess.STDOUT, timeout=1800)
     output = log.read_text(errors="replace")
+    # a failed operating point falls back to a transient one, which can leave the bias or a latch dead
     errors = [line for line in output.splitlines()
-              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line]
+              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line
+              or "Transient op started" in line]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{deck.name}: {errors[0] if errors else 'ngspice exit ' + str(result.returncode)}"
                               f" (see {log})")
@@ -128,6 +129,7 @@ def standalone(corner_name, folder):
         f".lib {models}/models/cornerCAP.lib cap_{sections['cap']}",
         f".lib {models}/models/cornerHBT.lib hbt_{sections['hbt']}",
         f".temp {row['temp']}",
+        ".option method=gear reltol=1e-4 rshunt=1e12",
         f".param vdd={row['vdd']}",
         f".param vdd33={row['params']['vdd33']}",
     ]) + "\n")

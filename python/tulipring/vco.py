@@ -36,11 +36,14 @@ wrdata {name}.txt {listed}
 """
 
 
-def staircase(corner, name, levels, first, hold, window, ring_state=(0, 0, 0)):
-    """Run vctrl down a staircase and measure ring and clock in the last `window` of every level."""
+def staircase(corner, name, levels, first, hold, window):
+    """Run vctrl down a staircase and measure ring and clock in the last `window` of every level.
+
+    The ring starts from the operating point by itself. Forcing its nodes there made the operating point fail
+    at ss_cold and fall into a state with the bias dead.
+    """
     pwl, stop = spice.staircase(levels, first, hold)
-    force = " ".join(f"v({node})={value * max(levels):.3f}" for node, value in zip(RING, ring_state))
-    body = fixture(corner, f"pwl({pwl})") + f".ic {force}\n" + transient(stop, name)
+    body = fixture(corner, f"pwl({pwl})") + transient(stop, name)
     spice.run(corner, name, body, f"{name} staircase")
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     points = []

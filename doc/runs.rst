@@ -1,0 +1,292 @@
+Runs kept outside CI
+====================
+
+These runs are make targets. They take longer than CI allows or are needed only when a cell changes, so
+their results are recorded here with the commit they were run on.
+
+Ring alone over its supply
+--------------------------
+``make ring-sweep`` runs ``tulip_core`` with vring and vrep from ideal sources at each corner of the limits,
+and reads the delay of each stage at vring/2 (commit 0df87f4). The amplifier takes about a third of the
+period across the range at every corner, because its tail current follows vring like the inverters' drive.
+The band of 1.0 to 2.0 GHz lies between about 0.67 V (ff_hot) and 1.07 V (ss_cold) of vring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vring (V)
+     - f (GHz)
+     - current (mA)
+     - amplifier (ps)
+     - inverter 1 (ps)
+     - inverter 2 (ps)
+   * - tt
+     - 0.60
+     - 0.237
+     - 0.027
+     - 668.1
+     - 957.9
+     - 487.9
+   * - tt
+     - 0.70
+     - 0.556
+     - 0.079
+     - 292.2
+     - 407.9
+     - 199.8
+   * - tt
+     - 0.80
+     - 1.006
+     - 0.164
+     - 165.8
+     - 224.4
+     - 106.6
+   * - tt
+     - 0.90
+     - 1.557
+     - 0.284
+     - 109.9
+     - 144.4
+     - 66.9
+   * - tt
+     - 1.00
+     - 2.173
+     - 0.439
+     - 80.5
+     - 103.0
+     - 46.6
+   * - tt
+     - 1.10
+     - 2.827
+     - 0.631
+     - 63.2
+     - 78.8
+     - 34.8
+   * - tt
+     - 1.20
+     - 3.494
+     - 0.855
+     - 52.1
+     - 63.6
+     - 27.4
+   * - tt
+     - 1.30
+     - 4.163
+     - 1.111
+     - 44.5
+     - 53.2
+     - 22.4
+   * - ss_cold
+     - 0.60
+     - stopped
+     - 0.008
+     - 
+     - 
+     - 
+   * - ss_cold
+     - 0.70
+     - 0.230
+     - 0.031
+     - 632.5
+     - 974.4
+     - 568.3
+   * - ss_cold
+     - 0.80
+     - 0.557
+     - 0.090
+     - 274.7
+     - 406.8
+     - 216.8
+   * - ss_cold
+     - 0.90
+     - 1.016
+     - 0.186
+     - 156.5
+     - 222.9
+     - 112.8
+   * - ss_cold
+     - 1.00
+     - 1.571
+     - 0.316
+     - 104.4
+     - 143.6
+     - 70.2
+   * - ss_cold
+     - 1.10
+     - 2.186
+     - 0.489
+     - 77.1
+     - 102.8
+     - 48.8
+   * - ss_cold
+     - 1.20
+     - 2.830
+     - 0.689
+     - 61.0
+     - 79.2
+     - 36.5
+   * - ss_cold
+     - 1.30
+     - 3.483
+     - 0.928
+     - 50.7
+     - 64.2
+     - 28.7
+   * - ss_hot
+     - 0.60
+     - stopped
+     - 0.020
+     - 
+     - 
+     - 
+   * - ss_hot
+     - 0.70
+     - 0.423
+     - 0.059
+     - 384.0
+     - 535.2
+     - 263.5
+   * - ss_hot
+     - 0.80
+     - 0.778
+     - 0.123
+     - 213.8
+     - 290.0
+     - 138.6
+   * - ss_hot
+     - 0.90
+     - 1.217
+     - 0.219
+     - 140.1
+     - 184.9
+     - 86.0
+   * - ss_hot
+     - 1.00
+     - 1.709
+     - 0.339
+     - 101.9
+     - 131.1
+     - 59.5
+   * - ss_hot
+     - 1.10
+     - 2.230
+     - 0.488
+     - 79.7
+     - 100.2
+     - 44.3
+   * - ss_hot
+     - 1.20
+     - 2.762
+     - 0.662
+     - 65.5
+     - 80.6
+     - 34.8
+   * - ss_hot
+     - 1.30
+     - 3.291
+     - 0.859
+     - 55.9
+     - 67.5
+     - 28.5
+   * - ff_hot
+     - 0.60
+     - 0.675
+     - 0.081
+     - 262.5
+     - 334.2
+     - 144.3
+   * - ff_hot
+     - 0.70
+     - 1.141
+     - 0.161
+     - 157.2
+     - 196.7
+     - 84.2
+   * - ff_hot
+     - 0.80
+     - 1.696
+     - 0.273
+     - 107.4
+     - 131.7
+     - 55.7
+   * - ff_hot
+     - 0.90
+     - 2.308
+     - 0.419
+     - 80.1
+     - 96.3
+     - 40.2
+   * - ff_hot
+     - 1.00
+     - 2.954
+     - 0.599
+     - 63.5
+     - 75.0
+     - 30.8
+   * - ff_hot
+     - 1.10
+     - 3.613
+     - 0.808
+     - 52.6
+     - 61.1
+     - 24.8
+   * - ff_hot
+     - 1.20
+     - 4.274
+     - 1.049
+     - 44.9
+     - 51.5
+     - 20.6
+   * - ff_hot
+     - 1.30
+     - 4.927
+     - 1.317
+     - 39.3
+     - 44.6
+     - 17.6
+
+Level shifter power-up
+----------------------
+``make powerup`` holds vdd and en at 0 V and ramps vdd33 from 0 to 3.6 V in 1 us and in 100 us, with
+30 fF on each output (commit 0df87f4). en33 must stay under 0.3 V. It stays under 50 mV at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ramp
+     - en33 peak (mV)
+     - en33b at the end (V)
+   * - tt
+     - 1us
+     - 43.4
+     - 3.598
+   * - tt
+     - 100us
+     - 26.9
+     - 3.600
+   * - ss_cold
+     - 1us
+     - 43.1
+     - 3.598
+   * - ss_cold
+     - 100us
+     - 27.5
+     - 3.600
+   * - ss_hot
+     - 1us
+     - 48.1
+     - 3.597
+   * - ss_hot
+     - 100us
+     - 31.8
+     - 3.600
+   * - ff_hot
+     - 1us
+     - 47.5
+     - 3.597
+   * - ff_hot
+     - 100us
+     - 29.8
+     - 3.600
