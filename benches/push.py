@@ -25,7 +25,9 @@ def main():
 
     levels = [corner.vdd33, max(RAIL[0], corner.vdd33 - STEP), min(RAIL[1], corner.vdd33 + STEP)]
     pwl, stop = spice.staircase(levels, FIRST, HOLD)
-    body = vco.fixture(corner, f"{control:.5f}", vdd33=f"pwl({pwl})") + vco.transient(stop, "push")
+    # the operating point is taken at 1.3 V, where it converges at every corner, and vctrl moves at 2 ns
+    start = f"pwl(0 {vco.START} 2e-9 {vco.START} 3e-9 {control:.5f})"
+    body = vco.fixture(corner, start, vdd33=f"pwl({pwl})") + vco.transient(stop, "push")
     spice.run(corner, "push", body, "push vdd33 steps")
     data = waveform.read_wrdata(corner.folder / "push.txt")
     time = data["time"]

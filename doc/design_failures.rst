@@ -84,3 +84,20 @@ node, and keep the output swing.
 
 The same runs showed vclamp from ``tulip_bias`` rising to about 1.35 V near 70 ns after enable and taking
 over 150 ns to return to 1.22 V, which lengthens the start whenever vctrl is above the clamp level.
+
+Bias dead after a failed operating point at ss_cold
+---------------------------------------------------
+In the first whole run every bench at ss_cold found the VCO off: vring at 18 mV and no current from vdd33.
+With the ring nodes forced by ``.ic``, the operating point failed (a singular matrix at the clamp
+reference, whose bipolars carry almost nothing at −20 C), ngspice fell back to a transient operating
+point, and that left the bias start-up latch set while the bias core carried no current. The latch then
+never kicked the core again. Two changes: a 1 TOhm shunt from every node to ground (``rshunt``) in the
+sign-off options lets the operating point converge, and any bench run whose log shows a transient
+operating point now fails instead of measuring a dead circuit. The staircases no longer force the ring
+nodes, because the ring starts from its operating point by itself.
+
+The latch itself is a weakness that remains: if the bias core ever collapses while en stays high, the
+start-up will not return. Replacing the latch by a weak bleed on the sense node was tried in the bias
+block deck and failed, because the follower alone does not lift the sense node past the inverter's trip
+point, so the kick stayed on and vclamp rose to 1.37 V at ss_hot and 1.51 V at ff_hot. The latch is kept
+and the case is on the pending list.

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -44,8 +45,12 @@ cload clk 0 100f
 """
 
 
-def run(corner, name, body, title=None):
-    """Run one deck in the bench's folder and return its log."""
+def run(corner, name, body, title=None, transient_op=False, timeout=1800):
+    """Run one deck in the bench's folder and return its log.
+
+    A run whose operating point fell back to a transient one fails, unless the caller checks the result
+    itself (transient_op=True).
+    """
     deck = corner.folder / f"{name}.sp"
     text = [
         f"* {title or name}",
@@ -58,15 +63,26 @@ def run(corner, name, body, title=None):
     deck.write_text("\n".join(text) + "\n")
     log = corner.folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=1800)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        # a failed operating point falls back to a transient one, which can leave the bias or a latch dead
+        # and, with the ring running, may never finish, so such a run is stopped at once
+        waited = 0.0
+        while process.poll() is None:
+            time.sleep(0.5)
+            waited += 0.5
+            fell_back = not transient_op and "Transient op started" in log.read_text(errors="replace")
+            if fell_back or waited > timeout:
+                process.kill()
+                process.wait()
+                reason = "the operating point failed" if fell_back else f"no result within {timeout} s"
+                raise SimulationError(f"{deck.name}: {reason} (see {log})")
     output = log.read_text(errors="replace")
-    # a failed operating point falls back to a transient one, which can leave the bias or a latch dead
     errors = [line for line in output.splitlines()
               if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line
-              or "Transient op started" in line]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"{deck.name}: {errors[0] if errors else 'ngspice exit ' + str(result.returncode)}"
+              or ("Transient op started" in line and not transient_op)]
+    if process.returncode != 0 or errors:
+        raise SimulationError(f"{deck.name}: {errors[0] if errors else 'ngspice exit ' + str(process.returncode)}"
                               f" (see {log})")
     return output
 

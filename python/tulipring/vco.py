@@ -5,7 +5,12 @@ import numpy as np
 from . import spice, waveform
 
 RING = ("xvco.xcore.vo", "xvco.vp", "xvco.xcore.vm")
-PROBES = ["v(xvco.xcore.vm)", "v(clk)", "v(xvco.vring)", "v(xvco.vrep)", "i(vsupply33)", "i(vsupply)"]
+PROBES = ["v(xvco.xcore.vm)", "v(clk)", "v(xvco.vring)", "v(xvco.vrep)", "i(vsupply33)", "i(vsupply)",
+          "v(xvco.vsink)"]
+
+# the sink gate sits near 0.45 V whenever the bias runs
+BIAS_ALIVE = 0.3
+START = 1.3
 
 
 def fixture(corner, control, enable=None, vdd33=None):
@@ -39,13 +44,21 @@ wrdata {name}.txt {listed}
 def staircase(corner, name, levels, first, hold, window):
     """Run vctrl down a staircase and measure ring and clock in the last `window` of every level.
 
-    The ring starts from the operating point by itself. Forcing its nodes there made the operating point fail
-    at ss_cold and fall into a state with the bias dead.
+    Every staircase starts at 1.3 V, where the clamp holds vring and the operating point converges at every
+    corner. Below the clamp level it can fail at ss_cold and leave the bias dead. The ring starts from the
+    operating point by itself.
     """
+    # after the jump from the lead level, the first level is held twice over and measured once
+    lead = 2 if levels[0] != START else 0
+    if lead:
+        levels = [START, levels[0]] + list(levels)
     pwl, stop = spice.staircase(levels, first, hold)
     body = fixture(corner, f"pwl({pwl})") + transient(stop, name)
-    spice.run(corner, name, body, f"{name} staircase")
+    spice.run(corner, name, body, f"{name} staircase", transient_op=True)
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
+    if data["v(xvco.vsink)"][0] < BIAS_ALIVE:
+        raise waveform.WaveformError(f"{name}: the bias is off at the start of the run "
+                                     f"(vsink {data['v(xvco.vsink)'][0]:.3f} V)")
     points = []
     for level, (start, end) in zip(levels, spice.windows(len(levels), first, hold, window)):
         inside = (data["time"] >= start) & (data["time"] <= end)
@@ -56,7 +69,7 @@ def staircase(corner, name, levels, first, hold, window):
         power = -float(np.mean(data["i(vsupply33)"][inside])) * corner.vdd33 \
             - float(np.mean(data["i(vsupply)"][inside])) * corner.vdd
         points.append(dict(vctrl=level, vring=vring, vrep=vrep, ring=ring, clock=clock, power=power))
-    return points
+    return points[lead:]
 
 
 def report(points, label):
