@@ -101,3 +101,11 @@ start-up will not return. Replacing the latch by a weak bleed on the sense node 
 block deck and failed, because the follower alone does not lift the sense node past the inverter's trip
 point, so the kick stayed on and vclamp rose to 1.37 V at ss_hot and 1.51 V at ff_hot. The latch is kept
 and the case is on the pending list.
+
+Clamp bench stall that loaded vring
+-----------------------------------
+The first clamp bench stalled the ring by tying V+ to ground. Inverter 1 then drove its PMOS current from
+vring into that source, so the stalled cases measured a heavily loaded ring supply (vring fell to 1.03 V,
+and to 50 mV from the operating point with vctrl at the rail) instead of the light load that makes the
+clamp work hardest. V+ now follows vring through a unity-gain source, so inverter 1's PMOS has no
+drain-source voltage and the follower carries only the sink and leakage.
