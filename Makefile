@@ -2,24 +2,36 @@
 
 CELLS := tulip_core tulip_error_amp tulip_bias tulip_level_shift tulip_shaper tulip_buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
 CONFIG := signoff/tulip_ring.toml
+
+# pinned packages in a virtual environment of our own; the benches run in it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 # xschem wants a ~/.xschem folder; give it one of its own under build/
 XSCHEM_HOME := $(CURDIR)/build/home
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics test tune signoff clean
+.PHONY: all venv netlists schematics test tune signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: venv netlists
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
 schematics: $(CELLS:%=xschem/%.sch)
 
-xschem/%.sch: xschem/src/%.cir xschem/place.py
+xschem/%.sch: xschem/src/%.cir xschem/place.py | venv
 	$(PYTHON) xschem/place.py $< $@
 
 build/netlist/%.spice: xschem/%.sch
@@ -28,23 +40,23 @@ build/netlist/%.spice: xschem/%.sch
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
-test: netlists
+test: venv netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # main job: the whole VCO's tuning curve at tt
-tune: netlists
-	signoff sim $(CONFIG) tune --corner tt
+tune: venv netlists
+	$(RUN) signoff sim $(CONFIG) tune --corner tt
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: venv netlists
+	$(RUN) signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
 # runs kept outside CI, recorded in doc/runs.rst
 .PHONY: powerup ring-sweep
-powerup: netlists
+powerup: venv netlists
 	$(PYTHON) benches/extra/powerup.py
 
-ring-sweep: netlists
+ring-sweep: venv netlists
 	$(PYTHON) benches/extra/ring_sweep.py

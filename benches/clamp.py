@@ -23,14 +23,17 @@ STALL = "estall xvco.vp 0 xvco.vring 0 1\n"
 
 
 def case(corner, name, control, enable=None, stalled=False, stop=ENABLE_STOP):
-    body = vco.fixture(corner, control, enable=enable) + (STALL if stalled else "") + vco.transient(stop, name, step="10p")
+    probes = vco.PROBES + ["v(xvco.vclamp)"]
+    body = vco.fixture(corner, control, enable=enable) + (STALL if stalled else "") + \
+        vco.transient(stop, name, probes, step="10p")
     spice.run(corner, name, body, f"clamp {name}")
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
-    vring, vrep = data["v(xvco.vring)"], data["v(xvco.vrep)"]
-    peak = int(np.argmax(vring))
-    tail = data["time"] >= data["time"][-1] - 20e-9
-    print(f"{name}: vring peak {vring[peak]:.4f} V at {data['time'][peak] * 1e9:.1f} ns, "
-          f"final vring {vring[tail].mean():.4f} V, vring - vrep {1e3 * (vring[tail] - vrep[tail]).mean():+.1f} mV")
+    time, vring, vrep, vclamp = data["time"], data["v(xvco.vring)"], data["v(xvco.vrep)"], data["v(xvco.vclamp)"]
+    peak, clamp_peak = int(np.argmax(vring)), int(np.argmax(vclamp))
+    tail = time >= time[-1] - 20e-9
+    print(f"{name}: vring peak {vring[peak]:.4f} V at {time[peak] * 1e9:.1f} ns, vclamp peak "
+          f"{vclamp[clamp_peak]:.4f} V at {time[clamp_peak] * 1e9:.1f} ns, final vring {vring[tail].mean():.4f} V, "
+          f"vclamp {vclamp[tail].mean():.4f} V, vring - vrep {1e3 * (vring[tail] - vrep[tail]).mean():+.1f} mV")
     return float(vring[peak])
 
 
@@ -43,6 +46,7 @@ def main():
         case(corner, "enable_stalled", 1.3, enable, stalled=True),
         case(corner, "rail", rail, stop=RAIL_STOP),
         case(corner, "rail_stalled", rail, stalled=True, stop=RAIL_STOP),
+        case(corner, "rail_enable_stalled", rail, enable, stalled=True),
     ]
 
     # disable from 1.3 V: the ring supply must be empty 1 us later

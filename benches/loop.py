@@ -15,34 +15,22 @@ HANDOVER = [1.15, 1.2, 1.25, 1.3]
 CLAMP = [1.3, 3.3]
 
 
-def blocks(nets):
-    """The top level's blocks, with the nets that a break splits named apart."""
-    return f"""
-xshift vdd33 vdd 0 en en33 en33b tulip_level_shift
-xbias vdd33 0 en33 en33b vclamp vsink iea tulip_bias
-xamp vdd33 0 en33 en33b iea vctrl {nets['vrep_amp']} {nets['vring_amp']} vclamp {nets['vg_amp']} tulip_error_amp
-xcore vdd33 0 {nets['vg_core']} vsink vring vrep vp tulip_core
-xshaper vdd 0 vp shaped tulip_shaper
-xbuffer vdd 0 shaped clk tulip_buffer
-xdecap1 vring 0 cap_cmim w=75e-6 l=75e-6 m=1
-xdecap2 vring 0 cap_cmim w=75e-6 l=75e-6 m=1
-xrepcap vrep 0 cap_cmim w=37.5e-6 l=37.5e-6 m=1
-"""
+def measure(corner, name, control, instance, pin, load_net, drive_net):
+    """Margin with `pin` of `instance` moved to load_net, split from drive_net by the injection sources."""
 
-
-def measure(corner, name, control, pin, load_net, drive_net):
-    """Margin with the block pin `pin` moved to load_net, split from drive_net by the injection sources."""
-    nets = dict(vrep_amp="vrep", vring_amp="vring", vg_amp="vg", vg_core="vg")
-    nets[pin] = load_net
-    body = f"""
+    def circuit(level):
+        return f"""
 {spice.supplies(corner)}
 venable en 0 {corner.vdd}
-vcontrol control 0 {control}
+vcontrol control 0 {level}
 rcontrol control vctrl 1k
-{blocks(nets)}
+{spice.flat_top(corner, split={(instance, pin): load_net})}
 vbreak {load_net} {drive_net} dc 0 ac {{injv}}
 ibreak 0 {drive_net} dc 0 ac {{inji}}
 .param injv=1 inji=0
+"""
+
+    body = circuit(control) + f"""
 .control
 set num_threads=1
 ac dec 20 1e3 1e10
@@ -64,7 +52,8 @@ let iv_im = imag(i(vbreak))
 wrdata {name}_i.txt iv_re iv_im
 .endc
 """
-    spice.run(corner, name, body, f"loop {name}")
+    # the circuit at 1.3 V, where the clamp holds vring, seeds an operating point that fails on its own
+    spice.run(corner, name, body, f"loop {name}", seeds=[circuit(1.3)])
     first = waveform.read_wrdata(corner.folder / f"{name}_v.txt")
     second = waveform.read_wrdata(corner.folder / f"{name}_i.txt")
     freq = first["frequency"]
@@ -77,13 +66,13 @@ def main():
     corner = spice.Corner()
     regulator, clamp = [], []
     for control in REGULATOR:
-        ugf, pm = measure(corner, f"reg{round(control * 100):03d}", control, "vrep_amp", "vrep_a", "vrep")
+        ugf, pm = measure(corner, f"reg{round(control * 100):03d}", control, "xamp", "vrep", "vrep_a", "vrep")
         regulator.append((f"regulator at vrep, vctrl {control:.2f} V", ugf, pm))
     for control in HANDOVER:
-        ugf, pm = measure(corner, f"vg{round(control * 100):03d}", control, "vg_core", "vg_core", "vg")
+        ugf, pm = measure(corner, f"vg{round(control * 100):03d}", control, "xcore", "vg", "vg_core", "vg")
         regulator.append((f"both loops at vg, vctrl {control:.2f} V", ugf, pm))
     for control in CLAMP:
-        ugf, pm = measure(corner, f"clamp{round(control * 100):03d}", control, "vring_amp", "vring_a", "vring")
+        ugf, pm = measure(corner, f"clamp{round(control * 100):03d}", control, "xamp", "vring", "vring_a", "vring")
         clamp.append((f"clamp at its vring sense, vctrl {control:.2f} V", ugf, pm))
 
     for label, ugf, pm in regulator + clamp:

@@ -21,7 +21,6 @@ WINDOW = 20e-9
 def main():
     corner = spice.Corner()
     control, gain = vco.find_control(corner, TARGET)
-    print(f"vctrl for 1.5 GHz: {control:.4f} V, control gain there {gain / 1e9:.3f} GHz/V")
 
     levels = [corner.vdd33, max(RAIL[0], corner.vdd33 - STEP), min(RAIL[1], corner.vdd33 + STEP)]
     pwl, stop = spice.staircase(levels, FIRST, HOLD)
@@ -36,7 +35,7 @@ def main():
     for level, (start, end) in zip(levels, spice.windows(len(levels), FIRST, HOLD, WINDOW)):
         inside = (time >= start) & (time <= end)
         vring = float(np.mean(data["v(xvco.vring)"][inside]))
-        tone = waveform.measure_tone(time, data["v(xvco.xcore.vm)"], vring / 2, start, end)
+        tone = waveform.measure_tone(time, data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
         if tone.status != "running":
             raise waveform.WaveformError(f"the ring is stopped at vdd33 = {level:.2f} V")
         power = -float(np.mean(data["i(vsupply33)"][inside])) * level \
@@ -44,7 +43,8 @@ def main():
         rows.append((level, vring, tone.freq_hz, power))
         print(f"vdd33 {level:.2f} V: vring {vring:.5f} V, f {tone.freq_hz / 1e9:.5f} GHz, power {power * 1e3:.3f} mW")
 
-    (_, _, _, power), low, high = rows
+    (_, _, nominal, power), low, high = rows
+    vco.on_target(f"pushing and power at vdd33 {levels[0]:.2f} V", nominal, TARGET)
     span = high[0] - low[0]
     print(f"dvring_dvdd33_mv_per_v = {1e3 * (high[1] - low[1]) / span:.3f}")
     print(f"static_mhz_per_v = {abs(high[2] - low[2]) / span / 1e6:.3f}")

@@ -128,6 +128,29 @@ def test_stopped():
     assert (tone.status, tone.freq_hz, tone.duty, tone.cycles) == ("stopped", 0.0, 0.0, 0)
 
 
+def test_dying():
+    # crosses the level on every cycle, but the swing falls by 90 % across the window
+    tone = measure_tone(*trace("dying.txt"), LEVEL, 0.5e-9, 5.5e-9)
+    assert (tone.status, tone.freq_hz, tone.cycles) == ("stopped", 0.0, 6)
+
+
+def test_small_swing():
+    t, v = trace("small.txt")
+    assert measure_tone(t, v, LEVEL, 0.5e-9, 5.5e-9, full_swing=1.2).status == "stopped"
+    # the same tone judged without a supply, or against a smaller one, runs at its own frequency
+    tone = measure_tone(t, v, LEVEL, 0.5e-9, 5.5e-9)
+    assert tone.status == "running"
+    assert tone.freq_hz == pytest.approx(1.37e9, rel=1e-4)
+    assert tone.swing == pytest.approx(0.24, rel=0.01)
+    assert measure_tone(t, v, LEVEL, 0.5e-9, 5.5e-9, full_swing=0.4).status == "running"
+
+
+def test_full_swing_runs():
+    tone = measure_tone(*trace("tone.txt"), LEVEL, 0.5e-9, 5.5e-9, full_swing=1.2)
+    assert tone.status == "running"
+    assert tone.swing == pytest.approx(1.2, rel=1e-6)
+
+
 def test_stopped_but_truncated():
     with pytest.raises(TruncatedError):
         measure_tone(*trace("stuck.txt"), LEVEL, 0.2e-9, 3.0e-9)

@@ -16,6 +16,10 @@ class SimulationError(Exception):
     pass
 
 
+class OperatingPointError(SimulationError):
+    pass
+
+
 class Corner:
     """The corner that signoff runs this bench at, read from its environment."""
 
@@ -45,12 +49,54 @@ cload clk 0 100f
 """
 
 
-def run(corner, name, body, title=None, transient_op=False, timeout=1800):
+def run(corner, name, body, title=None, transient_op=False, seeds=()):
     """Run one deck in the bench's folder and return its log.
 
     A run whose operating point fell back to a transient one fails, unless the caller checks the result
-    itself (transient_op=True).
+    itself (transient_op=True). With seeds (circuit bodies without a control section, nearest to the
+    solution last), a failed operating point is tried again from the node voltages of each seed's own
+    operating point in turn, so that the circuit itself is never changed for the solver's sake.
     """
+    try:
+        return _run(corner, name, body, title, transient_op)
+    except OperatingPointError:
+        if not seeds:
+            raise
+    voltages = {}
+    for index, seed in enumerate(seeds):
+        voltages = operating_point(corner, f"{name}_seed{index}", nodeset(voltages) + seed)
+    print(f"{name}: operating point taken from {len(seeds)} converged neighbour(s)")
+    return _run(corner, name, nodeset(voltages) + body, title, transient_op)
+
+
+def operating_point(corner, name, body):
+    """Node voltages of the operating point of a circuit body, by name."""
+    control = f"""
+.control
+set num_threads=1
+op
+print all > {name}.op
+.endc
+"""
+    _run(corner, name, body + control, f"{name} operating point", False)
+    voltages = {}
+    for line in (corner.folder / f"{name}.op").read_text().splitlines():
+        match = FIGURE.match(line)
+        # device-internal nodes and branch currents carry a '#'
+        if match and "#" not in match.group(1):
+            voltages[match.group(1)] = float(match.group(2))
+    if not voltages:
+        raise SimulationError(f"{name}: no node voltage printed")
+    return voltages
+
+
+def nodeset(voltages):
+    """.nodeset lines for node voltages from an operating point."""
+    items = [f"v({node})={value:.6g}" for node, value in voltages.items()]
+    return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
+
+
+def _run(corner, name, body, title, transient_op):
     deck = corner.folder / f"{name}.sp"
     text = [
         f"* {title or name}",
@@ -67,24 +113,76 @@ def run(corner, name, body, title=None, transient_op=False, timeout=1800):
                                    stderr=subprocess.STDOUT)
         # a failed operating point falls back to a transient one, which can leave the bias or a latch dead
         # and, with the ring running, may never finish, so such a run is stopped at once
-        waited = 0.0
         while process.poll() is None:
-            time.sleep(0.5)
-            waited += 0.5
-            fell_back = not transient_op and "Transient op started" in log.read_text(errors="replace")
-            if fell_back or waited > timeout:
+            time.sleep(0.2)
+            if not transient_op and "Transient op started" in log.read_text(errors="replace"):
                 process.kill()
                 process.wait()
-                reason = "the operating point failed" if fell_back else f"no result within {timeout} s"
-                raise SimulationError(f"{deck.name}: {reason} (see {log})")
     output = log.read_text(errors="replace")
+    if not transient_op and "Transient op started" in output:
+        raise OperatingPointError(f"{deck.name}: the operating point failed (see {log})")
     errors = [line for line in output.splitlines()
-              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line
-              or ("Transient op started" in line and not transient_op)]
+              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line]
     if process.returncode != 0 or errors:
         raise SimulationError(f"{deck.name}: {errors[0] if errors else 'ngspice exit ' + str(process.returncode)}"
                               f" (see {log})")
     return output
+
+
+def pins(netlist_text):
+    """Pin names of every subcircuit in a netlist, by subcircuit name."""
+    found, line = {}, ""
+    for raw in netlist_text.splitlines() + [""]:
+        if raw.startswith("+"):
+            line += " " + raw[1:]
+            continue
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            found[fields[1].lower()] = [field for field in fields[2:] if "=" not in field]
+        line = raw
+    return found
+
+
+def flat_top(corner, ground="0", split=None):
+    """The blocks of the top level as lines of the testbench, read from the top level itself.
+
+    The top level's ports keep their names, except vss, which becomes `ground`. split maps (instance, pin)
+    to a new net, so that a loop can be broken at one block's pin.
+    """
+    split = {(instance.lower(), pin.lower()): net for (instance, pin), net in (split or {}).items()}
+    known = pins(corner.cells + "\n" + TOP.read_text())
+    lines, inside, used = [], False, set()
+    for raw in TOP.read_text().splitlines():
+        fields = raw.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and fields[1].lower() == "tulip_vco":
+            inside = True
+            continue
+        if fields[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        instance = fields[0].lower()
+        nets = [field for field in fields[1:] if "=" not in field]
+        model = nets.pop().lower()
+        params = [field for field in fields[1:] if "=" in field]
+        names = known.get(model)
+        if names is not None and len(names) != len(nets):
+            raise SimulationError(f"{instance}: {len(nets)} nets for the {len(names)} pins of {model}")
+        for index, net in enumerate(nets):
+            key = (instance, names[index].lower()) if names else None
+            if key in split:
+                nets[index] = split[key]
+                used.add(key)
+            elif net.lower() == "vss":
+                nets[index] = ground
+        lines.append(" ".join([fields[0]] + nets + [model] + params))
+    missing = set(split) - used
+    if missing:
+        raise SimulationError(f"no pin {', '.join(f'{i}.{p}' for i, p in sorted(missing))} in the top level")
+    return "\n".join(lines) + "\n"
 
 
 def figures(output, names):

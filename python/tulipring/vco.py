@@ -41,20 +41,20 @@ wrdata {name}.txt {listed}
 """
 
 
-def staircase(corner, name, levels, first, hold, window):
-    """Run vctrl down a staircase and measure ring and clock in the last `window` of every level.
+def staircase(corner, name, levels, first, hold, window, lead=True):
+    """Run vctrl through a staircase and measure ring and clock in the last `window` of every level.
 
-    Every staircase starts at 1.3 V, where the clamp holds vring and the operating point converges at every
-    corner. Below the clamp level it can fail at ss_cold and leave the bias dead. The ring starts from the
-    operating point by itself.
+    With lead, the staircase starts at 1.3 V, where the clamp holds vring and the operating point converges
+    at every corner. Without it, the operating point is taken at the first level, from the node voltages
+    of the one at 1.3 V where it fails on its own. The ring starts from the operating point by itself.
     """
     # after the jump from the lead level, the first level is held twice over and measured once
-    lead = 2 if levels[0] != START else 0
+    lead = 2 if lead and levels[0] != START else 0
     if lead:
         levels = [START, levels[0]] + list(levels)
     pwl, stop = spice.staircase(levels, first, hold)
     body = fixture(corner, f"pwl({pwl})") + transient(stop, name)
-    spice.run(corner, name, body, f"{name} staircase", transient_op=True)
+    spice.run(corner, name, body, f"{name} staircase", seeds=[fixture(corner, START)])
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     if data["v(xvco.vsink)"][0] < BIAS_ALIVE:
         raise waveform.WaveformError(f"{name}: the bias is off at the start of the run "
@@ -64,8 +64,10 @@ def staircase(corner, name, levels, first, hold, window):
         inside = (data["time"] >= start) & (data["time"] <= end)
         vring = float(np.mean(data["v(xvco.vring)"][inside]))
         vrep = float(np.mean(data["v(xvco.vrep)"][inside]))
-        ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end)
-        clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end)
+        ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end,
+                                     full_swing=vring)
+        clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end,
+                                      full_swing=corner.vdd)
         power = -float(np.mean(data["i(vsupply33)"][inside])) * corner.vdd33 \
             - float(np.mean(data["i(vsupply)"][inside])) * corner.vdd
         points.append(dict(vctrl=level, vring=vring, vrep=vrep, ring=ring, clock=clock, power=power))
@@ -83,15 +85,60 @@ def report(points, label):
 
 
 SEARCH = [1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5]
+# the refining run settles at the estimate, then steps up by REFINE_STEP for the local gain
+REFINE_HOLD = (100e-9, 60e-9)
+REFINE_STEP = 0.02
+REFINE_RUNS = 2
+# a figure taken further than this from its target frequency fails the bench
+OFF_TARGET = 0.02
 
 
-def find_control(corner, target_hz):
-    """vctrl for a ring frequency, interpolated on a short staircase, with the gain there (Hz/V)."""
-    points = staircase(corner, "search", SEARCH, 30e-9, 20e-9, 8e-9)
-    report(points, "search")
+def find_control(corner, target_hz, name="search"):
+    """vctrl for a ring frequency, with the control gain there (Hz/V).
+
+    A short staircase down from 1.3 V brackets the target. It is not settled, because vring falls only as
+    fast as the ring and the sink empty the decap. So a second run starts from its operating point at the
+    estimate, settles, and steps up by 20 mV, which gives the frequency there and the local gain.
+    """
+    points = staircase(corner, name, SEARCH, 30e-9, 20e-9, 8e-9)
+    report(points, name)
+    control = None
     for upper, lower in zip(points, points[1:]):
         f_upper, f_lower = upper["ring"].freq_hz, lower["ring"].freq_hz
         if lower["ring"].status == "running" and f_lower <= target_hz <= f_upper:
-            gain = (f_upper - f_lower) / (upper["vctrl"] - lower["vctrl"])
-            return lower["vctrl"] + (target_hz - f_lower) / gain, gain
-    raise waveform.WaveformError(f"the search staircase does not reach {target_hz / 1e9:.3g} GHz")
+            control = lower["vctrl"] + (target_hz - f_lower) * (upper["vctrl"] - lower["vctrl"]) / (f_upper - f_lower)
+            break
+    if control is None:
+        raise waveform.WaveformError(f"the search staircase does not reach {target_hz / 1e9:.3g} GHz")
+
+    for number in range(REFINE_RUNS):
+        levels = [round(control, 5), round(control + REFINE_STEP, 5)]
+        settled = staircase(corner, f"{name}_refine{number}", levels, REFINE_HOLD[0], REFINE_HOLD[1], 10e-9,
+                            lead=False)
+        report(settled, f"{name}_refine{number}")
+        if any(point["ring"].status != "running" for point in settled):
+            raise waveform.WaveformError(f"the ring stops near {control:.3f} V while refining "
+                                         f"{target_hz / 1e9:.3g} GHz")
+        (low, high) = (point["ring"].freq_hz for point in settled)
+        gain = (high - low) / REFINE_STEP
+        if gain <= 0:
+            raise waveform.WaveformError(f"the tuning curve is not monotonic near {control:.3f} V")
+        previous, control = control, control + (target_hz - low) / gain
+        if abs(low / target_hz - 1) <= OFF_TARGET / 4 or abs(control - previous) <= REFINE_STEP:
+            break
+    print(f"{name}: {target_hz / 1e9:.3g} GHz at vctrl {control:.4f} V, gain {gain / 1e9:.3f} GHz/V")
+    return control, gain
+
+
+def on_target(label, freq_hz, target_hz):
+    """Print the frequency at which a figure was taken; fail when it is off its target."""
+    off = freq_hz / target_hz - 1
+    print(f"{label}: taken at {freq_hz / 1e9:.4f} GHz, target {target_hz / 1e9:.3f} GHz ({100 * off:+.2f} %)")
+    if abs(off) > OFF_TARGET:
+        raise waveform.WaveformError(f"{label}: {freq_hz / 1e9:.4f} GHz is more than {100 * OFF_TARGET:.0f} % "
+                                     f"from {target_hz / 1e9:.3f} GHz")
+
+
+def seeds(corner, control):
+    """Neighbours whose operating points converge, nearest last: vctrl at 1.3 V, then at `control`."""
+    return [fixture(corner, START), fixture(corner, control)]

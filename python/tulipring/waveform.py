@@ -111,12 +111,15 @@ class Tone:
     freq_hz: float
     duty: float
     cycles: int
+    swing: float = 0.0
 
 
-def measure_tone(t, v, level, t_start, t_stop, min_cycles=3):
+def measure_tone(t, v, level, t_start, t_stop, min_cycles=3, full_swing=None, min_swing=0.5, max_decay=0.15):
     """Frequency and duty of the tone in [t_start, t_stop].
 
-    A stopped tone still reports in cycles the whole periods it found.
+    A stopped tone still reports in cycles the whole periods it found. A tone whose swing falls by more than
+    max_decay across the window is dying, and one whose smallest cycle swings less than min_swing of
+    full_swing (the supply it should reach) is too small to drive the next stage; both count as stopped.
     """
     t, v = _trace(t, v)
     if not t_start < t_stop:
@@ -136,12 +139,20 @@ def measure_tone(t, v, level, t_start, t_stop, min_cycles=3):
     if cycles < min_cycles:
         return Tone("stopped", 0.0, 0.0, cycles)
 
+    # swing of each cycle
+    swings = np.array([np.ptp(v[(t >= start) & (t <= end)]) if np.any((t >= start) & (t <= end)) else 0.0
+                       for start, end in zip(rises[:-1], rises[1:])])
+    dying = swings[-1] < (1 - max_decay) * swings.max()
+    small = full_swing is not None and swings.min() < min_swing * full_swing
+    if dying or small:
+        return Tone("stopped", 0.0, 0.0, cycles, float(swings.min()))
+
     # frequency and duty
     freq = cycles / (rises[-1] - rises[0])
     periods = np.diff(rises)
     next_fall = falls[np.searchsorted(falls, rises[:-1], side="right")]
     duty = float(np.mean((next_fall - rises[:-1]) / periods))
-    return Tone("running", float(freq), duty, cycles)
+    return Tone("running", float(freq), duty, cycles, float(swings.mean()))
 
 
 def _curve(*arrays):

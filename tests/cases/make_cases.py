@@ -57,6 +57,15 @@ def main():
     stuck = 1.15 + 0.02 * np.sin(2 * np.pi * 3e9 * t)
     write("stuck.txt", ["time", "v(out)"], zip(t, stuck))
 
+    # ring dying out: a tone about the slicing level whose swing halves every 1.5 ns
+    t = uneven_time(6e-9, seed=2)
+    dying = SWING / 2 + SWING / 2 * np.exp(-t / 2.2e-9) * np.sin(2 * np.pi * FREQ * t)
+    write("dying.txt", ["time", "v(out)"], zip(t, dying))
+
+    # steady tone whose swing is a fifth of the supply
+    small = SWING / 2 + SWING / 10 * np.sin(2 * np.pi * FREQ * t)
+    write("small.txt", ["time", "v(out)"], zip(t, small))
+
     # broken files
     header = " time            v(out)         \n"
     good = " 0.00000000e+00  1.00000000e-03 \n 1.00000000e-11  2.00000000e-03 \n"
