@@ -40,18 +40,21 @@ build/netlist/%.spice: xschem/%.sch
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
-test: venv netlists
+test: venv netlists layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) layout/rules.py build/gds/tulip_core.gds --cell tulip_core
 
 # main job: the whole VCO's tuning curve at tt
 tune: venv netlists
 	$(RUN) signoff sim $(CONFIG) tune --corner tt
 
-signoff: venv netlists
+signoff: venv netlists layout
 	$(RUN) signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
 .PHONY: powerup ring-sweep

@@ -13,19 +13,23 @@ from tulipring import spice, vco, waveform
 
 TARGET = 1.5e9
 STAGES = 3
+EDGES_STOP = 80e-9
 
 
 def main():
     corner = spice.Corner()
     control, _ = vco.find_control(corner, TARGET)
+    seeds = vco.seeds(corner, f"{control:.5f}")
 
-    # edge rate at the delay cell's output while the ring runs
-    body = vco.fixture(corner, f"{control:.5f}") + vco.transient(40e-9, "edges", step="2p")
-    spice.run(corner, "edges", body, "jitter edges")
+    # edge rate at the delay cell's output while the ring runs, settled from the operating point
+    body = vco.fixture(corner, f"{control:.5f}") + vco.transient(EDGES_STOP, "edges", step="5p")
+    spice.run(corner, "edges", body, "jitter edges", seeds=seeds[:1])
     data = waveform.read_wrdata(corner.folder / "edges.txt")
     time, node = data["time"], data["v(xvco.xcore.vm)"]
-    late = time >= 20e-9
+    late = time >= EDGES_STOP - 20e-9
     vring = float(data["v(xvco.vring)"][late].mean())
+    tone = waveform.measure_tone(time, node, vring / 2, EDGES_STOP - 20e-9, EDGES_STOP, full_swing=vring)
+    vco.on_target("edge rate", tone.freq_hz, TARGET)
     slope = np.gradient(node, time)
     crossing = late & (np.abs(node - vring / 2) < 0.1 * vring)
     if not crossing.any():
@@ -42,7 +46,8 @@ let gap = v(xvco.xcore.vm) - v(xvco.vp)
 meas dc trip_point when gap=0
 .endc
 """
-    trip = spice.figures(spice.run(corner, "trip", body, "jitter trip point"), ["trip_point"])["trip_point"]
+    trip = spice.figures(spice.run(corner, "trip", body, "jitter trip point", seeds=seeds),
+                         ["trip_point"])["trip_point"]
     body = hold.replace(f"dc {vring / 2:.4f}", f"dc {trip:.5f}") + """
 .control
 set num_threads=1
@@ -51,7 +56,7 @@ setplot noise2
 print onoise_total
 .endc
 """
-    output = spice.run(corner, "noise", body, "jitter delay-cell noise")
+    output = spice.run(corner, "noise", body, "jitter delay-cell noise", seeds=seeds)
     sigma_v = spice.figures(output, ["onoise_total"])["onoise_total"]
     edge = sigma_v / slew
     period = math.sqrt(2 * STAGES) * edge

@@ -13,7 +13,7 @@ from tulipring import spice, vco, waveform
 TARGET = 1.5e9
 STEP = 0.1
 RAIL = (3.0, 3.6)
-FIRST = 300e-9
+FIRST = 150e-9
 HOLD = 250e-9
 WINDOW = 20e-9
 
@@ -24,10 +24,9 @@ def main():
 
     levels = [corner.vdd33, max(RAIL[0], corner.vdd33 - STEP), min(RAIL[1], corner.vdd33 + STEP)]
     pwl, stop = spice.staircase(levels, FIRST, HOLD)
-    # the operating point is taken at 1.3 V, where it converges at every corner, and vctrl moves at 2 ns
-    start = f"pwl(0 {vco.START} 2e-9 {vco.START} 3e-9 {control:.5f})"
-    body = vco.fixture(corner, start, vdd33=f"pwl({pwl})") + vco.transient(stop, "push")
-    spice.run(corner, "push", body, "push vdd33 steps")
+    # the operating point at the control level settles far sooner than a fall from 1.3 V
+    body = vco.fixture(corner, f"{control:.5f}", vdd33=f"pwl({pwl})") + vco.transient(stop, "push")
+    spice.run(corner, "push", body, "push vdd33 steps", seeds=vco.seeds(corner, f"{control:.5f}")[:1])
     data = waveform.read_wrdata(corner.folder / "push.txt")
     time = data["time"]
 

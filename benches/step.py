@@ -11,7 +11,7 @@ import numpy as np
 
 from tulipring import spice, vco, waveform
 
-TARGETS = [2.0e9, 1.5e9, 1.0e9]
+TARGETS = [1.0e9, 1.5e9, 2.0e9]
 STEP = 0.01
 SETTLE = 80e-9
 WATCH = 60e-9
@@ -19,7 +19,9 @@ WINDOW = 10e-9
 # ripple at the ring frequency is averaged out over whole periods spanning about 2 ns
 AVERAGE = 2e-9
 SAMPLE = 5e-12
-PASSES = 2
+PASSES = 3
+# each pass aims well inside the 2 % that a figure allows
+AIM = 0.005
 
 
 def margin_from_overshoot(overshoot):
@@ -56,15 +58,18 @@ def response(time, trace, period, t_step):
 
 
 def run(corner, name, controls):
-    pwl, t_now, steps = [f"0 {vco.START}", f"2e-9 {vco.START}"], 2e-9, []
+    """One run from the operating point at the lowest level, walking up, since rising levels settle fast."""
+    pwl, t_now, steps = [], 0.0, []
     for control in controls:
         pwl += [f"{t_now + 1e-9:.4e} {control:.5f}", f"{t_now + 1e-9 + SETTLE:.4e} {control:.5f}",
                 f"{t_now + 1.1e-9 + SETTLE:.4e} {control + STEP:.5f}"]
         steps.append(t_now + 1.05e-9 + SETTLE)
         t_now += 1.1e-9 + SETTLE + WATCH
         pwl.append(f"{t_now:.4e} {control + STEP:.5f}")
-    body = vco.fixture(corner, f"pwl({' '.join(pwl)})") + vco.transient(t_now, name, step="10p")
-    spice.run(corner, name, body, f"step {name}", seeds=vco.seeds(corner, vco.START)[:1])
+    pwl.insert(0, f"0 {controls[0]:.5f}")
+    body = vco.kick() + vco.fixture(corner, f"pwl({' '.join(pwl)})") + \
+        vco.transient(t_now, name, step="10p")
+    spice.run(corner, name, body, f"step {name}", seeds=vco.seeds(corner, f"{controls[0]:.5f}"))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     time, node, vring = data["time"], data["v(xvco.xcore.vm)"], data["v(xvco.vring)"]
 
@@ -103,7 +108,7 @@ def main():
     for number in range(PASSES):
         results = run(corner, f"steps{number}", controls)
         off = [abs(result["freq"] / target - 1) for result, target in zip(results, TARGETS)]
-        if max(off) <= vco.OFF_TARGET:
+        if max(off) <= AIM:
             break
         controls = [result["control"] + (target - result["freq"]) / result["gain"]
                     for result, target in zip(results, TARGETS)]

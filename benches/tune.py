@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tune: the whole VCO's tuning curve, one coarse and one fine staircase of vctrl, walking down."""
+"""tune: the whole VCO's tuning curve, a coarse staircase of vctrl walking down and a fine one walking up."""
 
 import sys
 from pathlib import Path
@@ -14,6 +14,7 @@ BAND = (1.0e9, 2.0e9)
 
 # Hold times per level. The first level starts the ring from the operating point.
 FIRST = 40e-9
+FINE_FIRST = 60e-9
 COARSE_HOLD = 30e-9
 FINE_HOLD = 24e-9
 WINDOW = 10e-9
@@ -34,7 +35,8 @@ def main():
     corner = spice.Corner()
     coarse = vco.staircase(corner, "coarse", COARSE, FIRST, COARSE_HOLD, WINDOW)
     vco.report(coarse, "coarse")
-    fine = vco.staircase(corner, "fine", fine_levels(coarse), FIRST, FINE_HOLD, WINDOW)
+    # walking up from its own operating point, the fine staircase never waits for the clamp to let go
+    fine = vco.staircase(corner, "fine", fine_levels(coarse)[::-1], FINE_FIRST, FINE_HOLD, WINDOW, lead=False)
     vco.report(fine, "fine")
 
     curve = sorted(coarse + fine, key=lambda point: -point["vctrl"])

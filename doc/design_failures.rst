@@ -109,3 +109,34 @@ vring into that source, so the stalled cases measured a heavily loaded ring supp
 and to 50 mV from the operating point with vctrl at the rail) instead of the light load that makes the
 clamp work hardest. V+ now follows vring through a unity-gain source, so inverter 1's PMOS has no
 drain-source voltage and the follower carries only the sink and leakage.
+
+Figures taken away from their stated frequency
+----------------------------------------------
+push, jitter and start found their control voltage by interpolating a staircase that walked down from
+1.3 V with 20 ns a level. vring cannot follow that: it falls only as fast as the ring and the 80 uA sink
+empty the decap, and the clamp integrator, wound up at 1.3 V, lets go slowly. At tt the staircase read
+1.35 GHz at vctrl 0.8 V while the settled ring ran at 1.0 GHz there, so pushing and power were taken at
+1.21 GHz, not 1.5 GHz. The search now refines its estimate in a second run that starts from the operating
+point at the estimate, settles for 100 ns and steps up by 20 mV for the local gain. Every bench that names
+a frequency prints the frequency at which it took its figure and fails beyond 2 % of it. The fine staircase
+of tune walks up from its own operating point for the same reason, and vring − vctrl there holds at
++8 mV from step to step at tt, where the walk down had drifted from +13 to +56 mV.
+
+Ring resting at its balance point at ss_cold
+--------------------------------------------
+Started from its operating point at vctrl = 0.725 V at ss_cold, the ring sat at its DC balance point for
+the whole 100 ns of a refining run and the bench read it as stopped. Holding a running state with ``.ic``
+made the operating point fail at the next level. Runs that start from their own operating point below the
+clamp level now get a 0.5 ns, 50 uA current pulse into V+ from the testbench, after which the ring runs.
+The cold start from en is not affected, because en moves vring from 0 V. The balance point is not a
+state that the states bench covers below 0.8 V, so the ring's own start from rest at the bottom of the
+range at ss_cold is listed in ``signoff/pending``.
+
+Operating points at ss_cold
+---------------------------
+The loop bench's handover case, start's state-2 release and jitter's noise run had no operating point at
+ss_cold, where the bipolars of the clamp reference carry almost nothing. A run whose operating point
+fails now takes it again from the node voltages (``.nodeset``) of its neighbours' operating points,
+first with vctrl at 1.3 V and then at its own level without forced nodes. The circuit is the same in
+every step. With this, the loop bench at ss_cold gives 76.3 degrees (commit 320c493,
+``signoff sim signoff/tulip_ring.toml loop --corner ss_cold``).

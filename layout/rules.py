@@ -62,11 +62,15 @@ def disk(radius, dbu, sides=64):
     return db.Polygon(points)
 
 
+def diffusions(layout, cell):
+    """N+ areas outside a well and substrate ties, as Regions."""
+    activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
+    return (activ - psd) - nwell, (activ & psd) - nwell
+
+
 def tie_distance(layout, cell):
     """N+ areas outside a well that lie further than 20 um from a substrate tie, as a Region."""
-    activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
-    nplus = (activ - psd) - nwell
-    ties = (activ & psd) - nwell
+    nplus, ties = diffusions(layout, cell)
     if nplus.is_empty():
         return db.Region()
     if ties.is_empty():
@@ -107,6 +111,12 @@ def check(path, cell_name=None):
     """Print every violation and return their count."""
     layout, cell = load(path, cell_name)
     dbu = layout.dbu
+    nplus, ties = diffusions(layout, cell)
+    if nplus.is_empty() and ties.is_empty():
+        raise RuleError(f"{path} has no diffusion (Activ {ACTIV[0]}/{ACTIV[1]}) in {cell.name}")
+    metals = {name: region(layout, cell, layer).count() for name, layer in METALS.items()}
+    print(f"checked {cell.name}: {nplus.count()} N+ area(s) outside a well, {ties.count()} substrate tie(s), "
+          + ", ".join(f"{name} {count} shape(s)" for name, count in metals.items()))
     count = 0
     far = tie_distance(layout, cell)
     for polygon in far.each():

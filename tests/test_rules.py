@@ -54,3 +54,13 @@ def test_unknown_cell(tmp_path):
     path = rule_cases.write("no_tie", tmp_path / "one.gds")
     with pytest.raises(rules.RuleError, match="no cell"):
         rules.load(path, "nokit_cell")
+
+
+def test_no_diffusion(tmp_path):
+    layout = rule_cases.db.Layout()
+    cell = layout.create_cell("metal_only")
+    rule_cases.box(cell, layout, rule_cases.M1, 0, 0, 5, 0.5)
+    path = tmp_path / "metal.gds"
+    layout.write(str(path))
+    with pytest.raises(rules.RuleError, match="no diffusion"):
+        rules.check(path)

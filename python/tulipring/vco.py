@@ -11,6 +11,8 @@ PROBES = ["v(xvco.xcore.vm)", "v(clk)", "v(xvco.vring)", "v(xvco.vrep)", "i(vsup
 # the sink gate sits near 0.45 V whenever the bias runs
 BIAS_ALIVE = 0.3
 START = 1.3
+# 50 uA for 0.5 ns moves V+ by several hundred millivolts
+KICK = 50e-6
 
 
 def fixture(corner, control, enable=None, vdd33=None):
@@ -26,7 +28,7 @@ xvco vdd33 vdd 0 vctrl en clk tulip_vco
 """
 
 
-def transient(stop, name, probes=PROBES, step="5p"):
+def transient(stop, name, probes=PROBES, step="10p"):
     """Control lines that run a transient and write the probes to NAME.txt."""
     listed = " ".join(dict.fromkeys(probes))
     return f"""
@@ -54,7 +56,9 @@ def staircase(corner, name, levels, first, hold, window, lead=True):
         levels = [START, levels[0]] + list(levels)
     pwl, stop = spice.staircase(levels, first, hold)
     body = fixture(corner, f"pwl({pwl})") + transient(stop, name)
-    spice.run(corner, name, body, f"{name} staircase", seeds=[fixture(corner, START)])
+    if not lead:
+        body = kick() + body
+    spice.run(corner, name, body, f"{name} staircase", seeds=[fixture(corner, START), fixture(corner, levels[0])])
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     if data["v(xvco.vsink)"][0] < BIAS_ALIVE:
         raise waveform.WaveformError(f"{name}: the bias is off at the start of the run "
@@ -72,6 +76,16 @@ def staircase(corner, name, levels, first, hold, window, lead=True):
             - float(np.mean(data["i(vsupply)"][inside])) * corner.vdd
         points.append(dict(vctrl=level, vring=vring, vrep=vrep, ring=ring, clock=clock, power=power))
     return points[lead:]
+
+
+def kick():
+    """A current pulse into V+ at 1 ns that moves the ring off its balance point.
+
+    At the bottom of the range at ss_cold the ring does not leave its balance point within 100 ns by
+    itself, so runs that start from their own operating point below the clamp level get this kick. Holding
+    a running state with .ic instead made the operating point fail there.
+    """
+    return f"ikick 0 {RING[1]} pwl(0 0 1e-9 0 1.05e-9 {KICK:.3e} 1.55e-9 {KICK:.3e} 1.6e-9 0)\n"
 
 
 def report(points, label):

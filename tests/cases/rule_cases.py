@@ -39,9 +39,15 @@ def no_tie(cell, layout):
     box(cell, layout, ACTIV, 0, 0, 2, 2)
 
 
+def tie(cell, layout):
+    box(cell, layout, ACTIV, -3, -3, -2, -2)
+    box(cell, layout, PSD, -3.2, -3.2, -1.8, -1.8)
+
+
 def pair(layer, width, space, run, other_width=None):
     """A line `width` wide and `run` long, and a parallel one `space` beside it over the same run."""
     def draw(cell, layout):
+        tie(cell, layout)
         box(cell, layout, layer, 0, 0, run, width)
         box(cell, layout, layer, 0, width + space, run, width + space + (other_width or width))
     return draw
@@ -49,6 +55,7 @@ def pair(layer, width, space, run, other_width=None):
 
 def short_overlap(cell, layout):
     # wide Metal1 lines 0.20 um apart but side by side for only 0.8 um
+    tie(cell, layout)
     box(cell, layout, M1, 0, 0, 5, 0.5)
     box(cell, layout, M1, 4.2, 0.7, 9.2, 1.2)
 

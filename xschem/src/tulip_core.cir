@@ -23,10 +23,6 @@ XM13 vp vo vring vring sg13_lv_pmos w=8u l=0.13u ng=8 m=1 $ twice the NMOS for b
 * ring inverter 2
 XM14 vm vp vss vss sg13_lv_nmos w=4u l=0.13u ng=8 m=1 $ as inverter 1
 XM15 vm vp vring vring sg13_lv_pmos w=8u l=0.13u ng=8 m=1 $ as inverter 1
-* ring wire loads
-C1 vo vss 30f $ estimated wire load
-C2 vp vss 40f $ estimated wire load with the shaper tap
-C4 vod vss 10f $ estimated wire load
 * replica amplifier
 XM16 rod vp rtail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ one finger of XM7
 XM17 ro vm rtail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ one finger of XM8
@@ -44,8 +40,4 @@ XM26 vrep ro vrep vrep sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ gate load of one inv
 XM27 vss rp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ one amplifier and one inverter-2 finger
 XM28 vrep rp vrep vrep sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ one inverter-2 finger
 XM29 vss rm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ one amplifier finger
-C5 ro vss 4f $ 1/8 of the wire load on vo
-C6 rp vss 5f $ 1/8 of the wire load and tap on vp
-C7 rm vss 4f $ 1/8 of the wire load on vm
-C8 rod vss 1.2f $ 1/8 of the wire load on vod
 .ends
