@@ -57,9 +57,21 @@ clean:
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: powerup ring-sweep
-powerup: venv netlists
+.PHONY: extracted powerup ring-sweep crossings dip
+extracted: build/extracted/tulip_core.spice
+
+build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
+	$(RUN) signoff extract signoff/tulip_core.toml
+	@test -s $@
+
+crossings: venv netlists layout
+	$(RUN) signoff run benches/extra/crossings.toml
+
+dip: venv netlists extracted
+	for corner in tt ss_cold ss_hot ff_hot; do $(PYTHON) benches/extra/dip.py $$corner || exit 1; done
+
+powerup: venv netlists extracted
 	$(PYTHON) benches/extra/powerup.py
 
-ring-sweep: venv netlists
+ring-sweep: venv netlists extracted
 	$(PYTHON) benches/extra/ring_sweep.py

@@ -53,7 +53,7 @@ def main():
     name = "disable"
     enable = f"pwl(0 {corner.vdd} {DISABLE_AT:.4e} {corner.vdd} {DISABLE_AT + EDGE:.4e} 0)"
     stop = DISABLE_AT + DISABLE_READ + 5e-9
-    body = vco.fixture(corner, 1.3, enable=enable) + vco.transient(stop, name, step="20p")
+    body = vco.fixture(corner, 1.3, enable=enable) + vco.transient(stop, name, step="100p")
     spice.run(corner, name, body, "clamp disable")
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     after = data["time"] <= DISABLE_AT + DISABLE_READ

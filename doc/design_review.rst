@@ -124,3 +124,61 @@ names the bench or run that now covers each finding. Severity is *blocks* (a bin
        and overdrive are budgeted separately.
      - ``clamp`` at every corner and on six mismatch samples at tt. A mismatch run at the corner with the
        highest vclamp is not built yet and stands in ``signoff/pending``.
+
+Review of the revised regulator and bias
+----------------------------------------
+
+The second circuit changes the error amplifier (more DC gain against pushing, a faster enable) and the
+bias (a start-up without a latch, a buffered clamp reference). Before that design started, one reviewer who
+had no part in it read only the specification and the revised plan, worked cases through it by hand and
+reported the faults below. Nothing was simulated for the review. The plan was then changed as the fix
+column says, and the last column names what covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - The PMOS output mirror at L = 2 um puts its pole near 25 MHz, inside the 30 MHz crossover, and costs
+       about 19 degrees, which takes the regulator below 50 degrees.
+     - blocks
+     - The mirror stays at about 1 um with W/L kept (pole near 95 MHz). Its gain target is 47 dB, about
+       5 mV/V of rail sensitivity, which is enough for 35 MHz/V at 6 GHz/V.
+     - ``loop`` at every corner, ``push`` prints dvring/dvdd33.
+   * - D2
+     - A 30 kOhm vclamp leg with 1 pF of MIM and 0.45 pF of comparator gates settles with a 43 ns time
+       constant, so at vctrl = 1.3 V vring reaches its level only about 220 ns after enable.
+     - blocks
+     - No MIM. An hv source follower drives the comparators' vclamp gates, its level shift cancelled by a
+       matched diode in the reference leg.
+     - ``clamp`` prints the peaks of vring and vclamp; ``bias`` prints vclamp's settling.
+   * - D3
+     - Raising the output mirror ratio does not raise the slew rate at a fixed crossover, because
+       SR/wc = I_tail/gm1 for this amplifier; the plan's 40 mV/ns comes out near 20 mV/ns.
+     - risks
+     - Degenerate the input pair, or shrink it, to raise I_tail/gm1, and check the offset on the samples.
+     - ``start`` at every corner, ``push`` on the mismatch samples.
+   * - D4
+     - A vg preset biased from tulip_bias waits for the bias to start and then for 80 fF to charge from
+       5 uA, so it is complete only 60 to 85 ns after enable.
+     - risks
+     - The preset diode stack is fed from vdd33 through an rppd switched by en33, at the replica's current
+       density.
+     - ``start``, cold cases, which print the times along the start chain.
+   * - D5
+     - Ten times the current through the same pnp stack moves each Vbe by 60 to 74 mV, which takes vclamp
+       to 1.34 to 1.37 V at ff_hot.
+     - risks
+     - The pnp count rises with the leg current, so the current density stays put.
+     - ``bias`` (vclamp at every corner) and ``clamp``.
+   * - D6
+     - NMOS output cascodes biased from a stack of two diodes need Vth + 2 Vov, up to 1.35 V at ss_cold,
+       while vg sits near 1.0 V at vctrl = 0.4 V at ff_hot.
+     - margin
+     - Wide-swing cascode bias, and a wider pull-down with any current increase.
+     - ``loop`` at vctrl = 0.4 V, every corner.

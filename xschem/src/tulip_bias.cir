@@ -25,35 +25,47 @@ XQ8 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
 XQ9 vss vss rb pnpMPA a=2p p=6u m=1 $ one of eight, ratio 8
 * clamp reference
 XM9 pc vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ matches XM1, 4 uA
-XM10 vclamp vp pc vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ matches XM2
-XR5 vclamp clamp1 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, eight units total 8.2x XR4
-XR6 clamp1 clamp2 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
-XR7 clamp2 clamp3 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
-XR8 clamp3 clamp4 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
-XR9 clamp4 clamp5 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
-XR10 clamp5 clamp6 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
-XR11 clamp6 clamp7 vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
-XR12 clamp7 ec vss rppd w=0.5e-6 l=28.54e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XM10 vref vp pc vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ matches XM2
+XM14 vref vref clamp0 vss sg13_hv_nmos w=4u l=1u ng=2 m=1 $ cancels the Vgs of XM15 at the same density, 4 um2 for a 3.5 mV sigma
+XR5 clamp0 clamp1 vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, eight units total 8.3x XR4
+XR6 clamp1 clamp2 vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR7 clamp2 clamp3 vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR8 clamp3 clamp4 vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR9 clamp4 clamp5 vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR10 clamp5 clamp6 vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR11 clamp6 clamp7 vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
+XR12 clamp7 ec vss rppd w=0.5e-6 l=28.96e-6 m=1 b=0 $ PTAT leg, trimmed for 1.22 V at tt
 XQ10 vss vss ec pnpMPA a=2p p=6u m=1 $ two units set 1.22 V near zero TC
 XQ11 vss vss ec pnpMPA a=2p p=6u m=1 $ two units set 1.22 V near zero TC
+* vclamp buffer
+XM15 vdd33 vref vclamp vss sg13_hv_nmos w=22u l=1u ng=10 m=1 $ low-impedance drive, absorbs the charge the comparators couple in
+XM16 vclamp vsink vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 $ sink unit, two pull back the charge coupled in at enable
+XM17 vclamp vsink vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 $ sink unit, with XM16 5.5x the leg current as XM15 is to XM14
 * sink and amplifier outputs
 XM11 vsink vp vdd33 vdd33 sg13_hv_pmos w=2.65u l=0.6u ng=1 m=1 $ 10 uA at tt into XM12
 XM12 vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 $ same unit as the core sinks
 XM13 iea vp vdd33 vdd33 sg13_hv_pmos w=2.5u l=0.6u ng=1 m=1 $ 9.3 uA at tt, centred in the corner spread
+* start-up sense
+XM18 psense1 vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ copy of XM1
+XM19 sense vp psense1 vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ copy of XM2
+XM20 psense2 vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ second copy, 8 uA keeps sense fast
+XM21 sense vp psense2 vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ second copy of XM2
+XM22 sense vdd33 sload vss sg13_hv_nmos w=0.3u l=7u ng=1 m=1 $ long load, the kick stops at 33 to 54 % of the settled current
+XQ12 vss vss sload pnpMPA a=2p p=6u m=1 $ VBE in the source gives the load more drive when hot, evens the trip over corners
 * start-up kick
-XM14 vdd33 vn sense vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 $ follower, trips once vn nears its final value
-XM15 sense en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ clears sense while disabled
-XM16 kick sense vdd33 vdd33 sg13_hv_pmos w=0.5u l=1u ng=1 m=1 $ weak pull-up for a low trip point
-XM17 kick sense vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 $ strong pull-down for a low trip point
-XM18 sense kick vdd33 vdd33 sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 $ latches sense high, no current after start
-XM19 vdd33 kick kick_mid vss sg13_hv_nmos w=1u l=1u ng=1 m=1 $ lifts vn in a few ns
-XM20 vp kick kick_mid vss sg13_hv_nmos w=0.8u l=1u ng=1 m=1 $ pulls vp along, sized against overshoot
-XM21 kick_mid en33 vn vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1 $ gates the kick with en33
+XM23 kickp en33b vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ nor, kick only while enabled
+XM24 kick sense kickp vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ nor, kick while sense is low
+XM25 kick sense vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ nor, no current once sense is high
+XM26 kick en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ nor, holds the kick off while disabled
+XM27 vdd33 kick vn vss sg13_hv_nmos w=0.3u l=20u ng=1 m=1 $ weak lift of vn, its drive grows with vdd33
+XM28 vp kick vn vss sg13_hv_nmos w=0.4u l=3u ng=1 m=1 $ pulls vp into vn, sized against overshoot at ff_hot
 * disable switches
-XM22 vp en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ turns every mirror output off
-XM23 vn en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ turns the core pair off
-XM24 vsink en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ pulls the sink gates to vss
-XM25 ea en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
-XM26 eb en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
-XM27 ec en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
+XM29 vp en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ turns every mirror output off
+XM30 vn en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ turns the core pair off
+XM31 vsink en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ pulls the sink gates to vss
+XM32 ea en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
+XM33 eb en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
+XM34 ec en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ empties the emitters for a clean restart
+XM35 vref en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ turns the follower off
+XM36 vclamp en33b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 $ pulls vclamp down, the sink units are off while disabled
 .ends
