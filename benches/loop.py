@@ -13,6 +13,7 @@ from tulipring import loopgain, spice, waveform
 REGULATOR = [0.4, 0.6, 0.85, 1.2]
 HANDOVER = [1.15, 1.2, 1.25, 1.3]
 CLAMP = [1.3, 3.3]
+SEEDS = [1.0, 1.3]
 
 
 def measure(corner, name, control, instance, pin, load_net, drive_net):
@@ -52,8 +53,9 @@ let iv_im = imag(i(vbreak))
 wrdata {name}_i.txt iv_re iv_im
 .endc
 """
-    # the circuit at 1.3 V, where the clamp holds vring, seeds an operating point that fails on its own
-    spice.run(corner, name, body, f"loop {name}", seeds=[circuit(1.3)])
+    # an operating point that fails on its own is taken again from those of the same circuit at 1.0 V,
+    # at 1.3 V and at its own level, each seeding the next
+    spice.run(corner, name, body, f"loop {name}", seeds=[circuit(level) for level in SEEDS + [control]])
     first = waveform.read_wrdata(corner.folder / f"{name}_v.txt")
     second = waveform.read_wrdata(corner.folder / f"{name}_i.txt")
     freq = first["frequency"]

@@ -64,8 +64,8 @@ integrator is slow against the 11 MHz pole of vring when the ring is stalled. A 
 7.5 uA tail now adds a proportional pull-down from a pre-biased node, which brings the peak to 1.25 to
 1.27 V across the four corners (block deck with a modelled core).
 
-Pushing and enable time of the regulator (open)
------------------------------------------------
+Pushing and enable time of the first amplifier
+----------------------------------------------
 The first whole-VCO runs at tt miss two binding rows: static pushing and the start time. Both come from the
 error amplifier. Its DC gain is about 35 dB, so vrep − vctrl moves with the operating point, and its
 output mirror moves vg with vdd33, which leaves vring 13 to 30 mV/V sensitive to the rail against a budget
@@ -78,9 +78,8 @@ a slew boost that switches on only when more than 75 % of the tail is on the vre
 branch. DC gain rose to 52 to 54 dB and the rail sensitivity fell below 1 mV/V, but vring still took 142 ns
 to settle after en33, the worst phase margin at tt fell to 51 degrees, and the PMOS cascode costs 0.4 V of
 vg headroom, which ss_cold cannot spare. A 1.6 pF variant settled in 67 ns but overshot by 170 mV and
-left 49.8 degrees at the handover. Neither is adopted, and both rows stay in ``signoff/pending``.
-The next attempt should feed the boost into vg through a small resistor or preset the compensation
-node, and keep the output swing.
+left 49.8 degrees at the handover. Neither was adopted. The second circuit below presets vg and the
+compensation node instead, and keeps the output swing.
 
 The same runs showed vclamp from ``tulip_bias`` rising to about 1.35 V near 70 ns after enable and taking
 over 150 ns to return to 1.22 V, which lengthens the start whenever vctrl is above the clamp level.
@@ -96,11 +95,11 @@ sign-off options lets the operating point converge, and any bench run whose log 
 operating point now fails instead of measuring a dead circuit. The staircases no longer force the ring
 nodes, because the ring starts from its operating point by itself.
 
-The latch itself is a weakness that remains: if the bias core ever collapses while en stays high, the
-start-up will not return. Replacing the latch by a weak bleed on the sense node was tried in the bias
-block deck and failed, because the follower alone does not lift the sense node past the inverter's trip
-point, so the kick stayed on and vclamp rose to 1.37 V at ss_hot and 1.51 V at ff_hot. The latch is kept
-and the case is on the pending list.
+The latch itself was a weakness: if the bias core ever collapsed while en stayed high, the start-up did
+not return. Replacing the latch by a weak bleed on the sense node was tried in the bias block deck and
+failed, because the follower alone did not lift the sense node past the inverter's trip point, so the
+kick stayed on and vclamp rose to 1.37 V at ss_hot and 1.51 V at ff_hot. The start-up has since been
+replaced by one without memory (see below).
 
 Clamp bench stall that loaded vring
 -----------------------------------
@@ -140,3 +139,69 @@ fails now takes it again from the node voltages (``.nodeset``) of its neighbours
 first with vctrl at 1.3 V and then at its own level without forced nodes. The circuit is the same in
 every step. With this, the loop bench at ss_cold gives 76.3 degrees (commit 320c493,
 ``signoff sim signoff/tulip_ring.toml loop --corner ss_cold``).
+
+Regulator pushing and enable, second circuit
+--------------------------------------------
+The amplifier now has hv NMOS cascodes on both NMOS output mirrors (wide-swing bias), a PMOS pull-up of
+1 um length without a cascode, a 16 um input pair, 0.9 pF with 10 kOhm of compensation and a vg preset fed
+from vdd33. Attempts on the way, in whole-VCO benches with the schematic core:
+
+- 1.2 pF with 13 kOhm left a settling tail of about 27 ns after each large vctrl jump, so the step
+  bench at ss_cold read 4.5 GHz/V in place of about 6 and its second pass over-corrected to +4 %. The
+  residual 80 ns after a 75 mV jump was 1.6 mV with 1.2 pF and 13 kOhm and 0.3 mV with 0.9 pF and 10 kOhm.
+- 0.6 pF with 13 kOhm gave 48.6 degrees at ff_hot and vctrl = 0.4 V, and 2 kOhm gave 44.9 degrees,
+  because the vrep pole sits near 12 MHz at low replica current and needs the zero.
+- A preset stack of one-finger diodes at about 35 uA lifted the compensation node too far at ff_hot,
+  where its follower then fed 0.55 uA into it at vctrl = 0.4 V and vring moved 17 mV per volt of vdd33.
+  Two-finger diodes at about 20 uA bring that to 2.4 mV/V.
+- With the comparator wells on their tails, the faster enable lifted the tails by about 2 V and coupled
+  enough charge into the 300 kOhm vclamp node to clamp at 1.42 V at ss_cold. The fast pair's well is on
+  vdd33. With the integrating pair's well on vdd33 as well, the operating point at vctrl = 1.3 V failed at
+  ss_cold, so that pair keeps its well on its tail.
+
+The clamp integrator still discharges through its 1.25 uA mirror after the clamp lets go, so vring sits
+up to 40 mV low for about 100 ns after vctrl leaves 1.3 V at ss_cold.
+
+Clamp margin with a stiff vclamp
+--------------------------------
+With the buffered vclamp in place, the loop bench fell to 40.3 degrees for the clamp at the rail and
+41.7 degrees for both loops at vctrl = 1.3 V at ss_cold (43 to 46 degrees at tt and ff_hot). The old
+vclamp node, at 300 kOhm, had followed vring through the comparators' gate capacitance and so cut the
+clamp path's gain at high frequency. The fast comparator's output mirror went from 12 to 4 times, which
+brings every loop point to 59.9 degrees or more at the four corners.
+
+Bias start-up without memory
+----------------------------
+The kick is now the NOR of en33b and a sense node, which a copy of the core's PMOS current lifts against a
+long NMOS load whose gate is on vdd33. A pnp in the load's source evens the release point over corners
+(33 to 54 % of the settled current, against a 2.3 to 1 spread without it). Attempts in the bias block deck:
+
+- With the old kick, a node charged while disabled dumped into vn at enable and the sense node, slowed
+  by 180 fF of load, let the core current reach three times its value: vclamp peaked at 2.05 V at tt.
+- Kick devices driven by vdd33 minus vn were either slow (56 to 60 ns at ss_cold) or overshot by 32 mV at
+  ff_hot, because their drive varies 25 times between the two corners. The sizes in between give 45 ns at
+  ss_cold and less than 2 mV of overshoot.
+- A PMOS current source lifting vn pulled it to −0.4 V through its gate coupling at ss_cold, and the core
+  then regenerated late and overshot five times.
+
+vclamp buffer
+-------------
+The comparators' vclamp gates are driven by an hv source follower whose Vgs is cancelled by a matched
+diode in the reference leg. With one 11 uA sink unit, vclamp sat up to 27 mV high while the comparator
+tails settled. Two units hold it within 2 mV. A follower pair at L = 2 or 3 um moved the offset at tt to
+−12 and −16 mV, so it stays at 1 um and was doubled in width for matching instead. vclamp now tracks vdd33
+by 27 mV/V at tt (19 mV/V before), mostly from the unchanged reference leg, and spreads ±1.6 % over the
+corners.
+
+Layout of tulip_core
+--------------------
+- The whole ring and replica wells came out as thick oxide and gave about 150 DRC errors. The ntap under
+  the rail overlapped the poly end of a PMOS by 0.01 um, Magic read poly over nSD as a varactor and marked
+  its well. The rails and ntaps moved 2.4 um above the PMOS gate pads.
+- pSD of the vss tie rail sat 0.27 um from a gate (0.30 um needed), and the drain vias of two replica load
+  devices left Metal2 islands under the minimum area. The rail moved, and the loads join on Metal1.
+- The vg and vcas gate bars ran 0.21 um from the dummies' contacts over more than 1 um (0.22 um needed).
+  The vias now sit at the main fingers' ends.
+- In the first cut the vo, vp and vm tracks were 0.3 um apart, and each node inverts its neighbour, so
+  their 7.8 fF of coupling counted twice: the core reached 3.60 GHz at tt. Alternating the replica tracks
+  with the ring tracks brought the coupling to 2.9 fF and the core to 4.17 GHz.

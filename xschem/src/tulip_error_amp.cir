@@ -54,7 +54,7 @@ XM28 vdd33 catch_bias integrator vss sg13_hv_nmos w=1u l=1u ng=1 m=1 $ small, on
 * fast pull-down
 XM29 fast_out iref vss vss sg13_hv_nmos w=1.5u l=3.7u ng=1 m=1 $ 4 uA offset sets the fast onset near vclamp
 XM30 fast_out fast_out vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1 $ diode for a proportional path
-XM31 vg fast_out vss vss sg13_hv_nmos w=24u l=1u ng=12 m=1 $ 12x diode
+XM31 vg fast_out vss vss sg13_hv_nmos w=8u l=1u ng=4 m=1 $ 4x diode, more costs clamp margin now that vclamp is stiff
 XM32 vdd33 catch_bias fast_out vss sg13_hv_nmos w=1u l=1u ng=1 m=1 $ keeps the fast node near onset
 * disable pull-downs
 XM33 iref en33b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 $ rated length, only holds a gate node
