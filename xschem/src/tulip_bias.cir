@@ -50,7 +50,7 @@ XM18 psense1 vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ copy of XM1
 XM19 sense vp psense1 vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ copy of XM2
 XM20 psense2 vp vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ second copy, 8 uA keeps sense fast
 XM21 sense vp psense2 vdd33 sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ second copy of XM2
-XM22 sense vdd33 sload vss sg13_hv_nmos w=0.3u l=7u ng=1 m=1 $ long load, the kick stops at 33 to 54 % of the settled current
+XM22 sense vdd33 sload vss sg13_hv_nmos w=0.3u l=10u ng=1 m=1 $ long load, weak enough that the kick lets go with vdd33 at 3.6 V and cold
 XQ12 vss vss sload pnpMPA a=2p p=6u m=1 $ VBE in the source gives the load more drive when hot, evens the trip over corners
 * start-up kick
 XM23 kickp en33b vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ nor, kick only while enabled
