@@ -4,6 +4,91 @@ Runs kept outside CI
 These runs are make targets. They take longer than CI allows or are needed only when a cell changes, so
 their results are recorded here with the commit they were run on.
 
+Crossings
+---------
+``make crossings`` runs the shortest bench of each block at the crossings of the specification's ranges,
+through ``benches/extra/crossings.toml``, whose rows repeat the specification's limits: core (tulip_core,
+extracted), loop (tulip_error_amp), bias (tulip_bias, with en through tulip_level_shift) and tune
+(tulip_shaper and tulip_buffer, through the duty cycle, with the whole VCO). The crossings are slow and
+cold with vdd33 at 3.6 V (ss_cold_hv), fast and hot with both rails low (ff_hot_low), fast and cold with
+both rails high (ff_cold), and passives against transistors at 27 C (ss_mos_bcs, ff_mos_wcs).
+
+The first run (commit 1371ed0) met every row except bias_start: at ss_cold_hv, ff_cold and ff_mos_wcs the
+bias deck stopped with "the kick is still on after start-up", because the start-up's long load, whose gate
+sits on vdd33, held the sense node near the kick's threshold and left the kick at 0.35 to 0.48 V. The
+load went from 7 to 10 um (commit 501804c), and the bias bench then passed at the five crossings and the
+four corners. The bias figures below are from that second run, the others from the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - core f_high (GHz)
+     - loop pm (deg)
+     - clamp pm (deg)
+     - bias start (ns)
+     - dead-state restart (ns)
+     - vclamp (V)
+     - f_low (GHz)
+     - f_high (GHz)
+     - gain ratio
+     - duty (%)
+   * - ss_cold_hv
+     - 3.339
+     - 55.4
+     - 55.6
+     - 5.6
+     - 8.3
+     - 1.217
+     - 0.622
+     - 3.625
+     - 1.186
+     - 48.2 to 50.1
+   * - ff_hot_low
+     - 5.132
+     - 60.2
+     - 66.7
+     - 33.3
+     - 40.1
+     - 1.222
+     - 0.833
+     - 5.462
+     - 1.271
+     - 49.2 to 50.2
+   * - ff_cold
+     - 5.285
+     - 56.3
+     - 55.4
+     - 4.6
+     - 6.5
+     - 1.230
+     - 0.360
+     - 5.759
+     - 1.318
+     - 49.0 to 49.3
+   * - ss_mos_bcs
+     - 3.355
+     - 58.0
+     - 56.5
+     - 44.3
+     - 49.8
+     - 1.208
+     - 0.732
+     - 3.545
+     - 1.164
+     - 48.4 to 50.0
+   * - ff_mos_wcs
+     - 5.170
+     - 59.8
+     - 61.4
+     - 4.8
+     - 7.1
+     - 1.230
+     - 0.573
+     - 5.664
+     - 1.314
+     - 48.8 to 49.2
+
 Ring alone over its supply
 --------------------------
 ``make ring-sweep`` runs ``tulip_core`` with vring and vrep from ideal sources at each corner of the limits,
