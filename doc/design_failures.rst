@@ -205,3 +205,17 @@ Layout of tulip_core
 - In the first cut the vo, vp and vm tracks were 0.3 um apart, and each node inverts its neighbour, so
   their 7.8 fF of coupling counted twice: the core reached 3.60 GHz at tt. Alternating the replica tracks
   with the ring tracks brought the coupling to 2.9 fF and the core to 4.17 GHz.
+
+Clamp level at enable with the weaker fast path
+-----------------------------------------------
+With the fast path at 4x, the whole sign-off run on commit 118cb71 read vring_max_v = 1.357 V at ff_hot,
+1.324 V at ss_hot and 1.303 V at tt, all in the case that enables with vctrl at the rail and the ring
+stalled. Probing that case at ff_hot showed no overshoot but a plateau: the fast path alone held vring
+about 90 mV above vclamp from 48 ns to beyond 140 ns, because the integrator started from its reset level
+and the catchers that hold it near the pull-down's onset came up from 0.6 uA into their gate load in
+about 170 ns. A fast path at 6x and 8x gave 1.332 and 1.319 V at ff_hot, and at 8x the loop margin fell
+to 47.7 degrees at ss_cold. A 300 kOhm rhigh in front of the fast comparator's vclamp gate with the fast
+path back at 12x gave 1.292 V but only 52.7 degrees at ss_cold. The catchers now run at 2.5 uA and the
+integrator capacitor is 0.36 pF, which gives 1.277 V at ff_hot, 1.252 V at ss_hot and 1.242 V at tt in that
+case, with every loop point at 60.5 degrees or more at ss_cold, tt and ff_hot (clamp and loop benches,
+scratch copies of commit 118cb71 with only that case kept).

@@ -182,3 +182,88 @@ column says, and the last column names what covers each finding now.
      - margin
      - Wide-swing cascode bias, and a wider pull-down with any current increase.
      - ``loop`` at vctrl = 0.4 V, every corner.
+
+Review of the first circuit
+---------------------------
+
+A reading of the netlists and of the logs of a whole sign-off run of the first circuit (commit 8511817)
+gave the findings below. Each is covered now by the bench, test or run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - The control search interpolated an unsettled staircase, so push ran at 1.205 GHz in place of
+       1.5 GHz, jitter near 1.2 GHz and start's 1.0 GHz point near 0.75 GHz.
+     - blocks
+     - A second run settles at the estimate and steps up by 20 mV. Each bench prints the frequency of
+       its figures and fails beyond 2 %.
+     - ``push``, ``start``, ``jitter`` and ``step`` print their frequency at every corner and sample.
+   * - F2
+     - Pushing of 70 to 89 MHz/V: vring moved 14 to 17 mV per volt of vdd33 at 4 to 6 GHz/V.
+     - blocks
+     - Cascoded NMOS output mirrors and a 1 um PMOS pull-up (see D1 and D6).
+     - ``push`` at every corner and on six samples.
+   * - F3
+     - vring rose only 100 to 270 ns after en, and cold starts took 216 to 244 ns.
+     - blocks
+     - vg and the compensation node are preset from vdd33 on enable, and the amplifier's input pair and
+       compensation were resized (see D3 and D4).
+     - ``start`` at every corner, with the times along the start chain.
+   * - F4
+     - The loop bench's handover case, start's state-2 release and jitter's noise run had no operating
+       point at ss_cold.
+     - risks
+     - A failed operating point is taken again from the node voltages of the same circuit's operating
+       points at 1.0 V, 1.3 V and its own level.
+     - ``loop``, ``start`` and ``jitter`` at ss_cold.
+   * - F5
+     - The loop margins are taken at the DC balance point, where the ring draws crowbar current.
+     - risks
+     - A 10 mV vctrl step with the ring running at 1.0, 1.5 and 2.0 GHz, with overshoot, settling time
+       and the margin of a two-pole loop with that overshoot.
+     - ``step``, a row of the project's own configuration at ss_cold and ff_hot.
+   * - F6
+     - The bias start-up latch had a dead state (latch set, core off) that only en could clear.
+     - blocks
+     - A start-up without memory (see the bias notes in the design failures).
+     - ``bias`` case from a forced dead state (t_dead_ns); ``make dip``, vdd33 at 1.5 V for 1 us with en
+       high.
+   * - F7
+     - vclamp overshot to about 1.35 V after enable in the whole VCO, from the charge that the comparator
+       gates couple into its 300 kOhm node.
+     - risks
+     - A source follower drives the comparators' vclamp gates (see D2), and the fast comparator's well
+       sits on vdd33.
+     - ``clamp`` prints the peaks of vring and vclamp in every case; ``bias`` prints vclamp's settling.
+   * - F8
+     - The clamp bench had lost its enable case with vctrl at the rail and the ring stalled.
+     - risks
+     - The case is back (rail_enable_stalled).
+     - ``clamp`` at every corner and sample.
+   * - F9
+     - Clamp with mismatch was not run where vclamp is highest (ff_hot).
+     - risks
+     - A row of the project's own configuration with six fixed-seed samples at ff_hot. The extracted
+       core reaches 3.29 GHz at 1.3 V at ss_cold, so the top of the band leaves room.
+     - ``clamp``, row clamp_mismatch_ff_hot.
+   * - F10
+     - The frequency extractor counted a dying oscillation, or one whose swing is a small part of the
+       supply, as running.
+     - risks
+     - A window whose swing falls by more than 15 % across it, or whose smallest cycle swings less than
+       half the supply given, is reported as stopped.
+     - ``tests/test_waveform.py``: a decaying tone, a small-swing tone and a full-swing tone.
+   * - F11
+     - The loop bench wrote its own copy of the top level, so a change to ``spice/tulip_vco.spice`` would
+       not reach the loop margins.
+     - margin
+     - The broken top is built from ``spice/tulip_vco.spice`` itself, with the pin to break named by
+       instance and pin.
+     - ``loop``, which gave the same 72.1 degrees at tt as its copy did on the first circuit.

@@ -45,9 +45,9 @@ XM47 preset_mid preset_mid vss vss sg13_hv_nmos w=12u l=0.45u ng=2 m=1 $ as XM46
 XM48 vdd33 preset vg vss sg13_hv_nmos w=16u l=0.45u ng=1 m=1 $ lifts vg to a follower threshold, off above it
 XM49 vdd33 preset comp vss sg13_hv_nmos w=16u l=0.45u ng=1 m=1 $ same for the compensation capacitor
 * clamp integrator
-XC2 integrator vss cap_cmim w=22e-6 l=22e-6 m=1 $ 0.73 pF sets the integral rate
+XC2 integrator vss cap_cmim w=15.5e-6 l=15.5e-6 m=1 $ 0.36 pF, fast enough to take over from the 4x fast path at enable
 XM24 vg integrator vss vss sg13_hv_nmos w=8u l=1u ng=4 m=1 $ sinks the saturated amplifier current
-XM25 catch_bias pbias vdd33 vdd33 sg13_hv_pmos w=1u l=2u ng=1 m=1 $ 0.6 uA keeps idle pull-down small
+XM25 catch_bias pbias vdd33 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 m=1 $ 2.5 uA brings the catchers up within about 40 ns of enable
 XM26 catch_bias catch_bias catch_stack vss sg13_hv_nmos w=1u l=1u ng=1 m=1 $ replica of the catchers
 XM27 catch_stack catch_stack vss vss sg13_hv_nmos w=16u l=1u ng=8 m=1 $ 2x pull-down, sets idle level
 XM28 vdd33 catch_bias integrator vss sg13_hv_nmos w=1u l=1u ng=1 m=1 $ small, only sources the comparator tail
