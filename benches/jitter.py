@@ -22,7 +22,7 @@ def main():
     seeds = vco.seeds(corner, f"{control:.5f}")
 
     # edge rate at the delay cell's output while the ring runs, settled from the operating point
-    body = vco.fixture(corner, f"{control:.5f}") + vco.transient(EDGES_STOP, "edges", step="5p")
+    body = vco.kick() + vco.fixture(corner, f"{control:.5f}") + vco.transient(EDGES_STOP, "edges", step="5p")
     spice.run(corner, "edges", body, "jitter edges", seeds=seeds[:1])
     data = waveform.read_wrdata(corner.folder / "edges.txt")
     time, node = data["time"], data["v(xvco.xcore.vm)"]

@@ -127,7 +127,9 @@ Started from its operating point at vctrl = 0.725 V at ss_cold, the ring sat at 
 the whole 100 ns of a refining run and the bench read it as stopped. Holding a running state with ``.ic``
 made the operating point fail at the next level. Runs that start from their own operating point below the
 clamp level now get a 0.5 ns, 50 uA current pulse into V+ from the testbench, after which the ring runs.
-The cold start from en is not affected, because en moves vring from 0 V. The balance point is not a
+The cold start from en is not affected, because en moves vring from 0 V. The jitter bench's edge-rate
+run missed its kick at first and stopped the whole CI run's jitter figure at ss_cold (1.37 GHz read
+against 1.5 GHz); with the kick it reads 1.497 GHz there. The balance point is not a
 state that the states bench covers below 0.8 V, so the ring's own start from rest at the bottom of the
 range at ss_cold is listed in ``signoff/pending``.
 

@@ -17,7 +17,9 @@ The first run (commit 1371ed0) met every row except bias_start: at ss_cold_hv, f
 bias deck stopped with "the kick is still on after start-up", because the start-up's long load, whose gate
 sits on vdd33, held the sense node near the kick's threshold and left the kick at 0.35 to 0.48 V. The
 load went from 7 to 10 um (commit 501804c), and the bias bench then passed at the five crossings and the
-four corners. The bias figures below are from that second run, the others from the first.
+four corners. The bias figures below are from that second run, the others from the first. The clamp
+integrator and its catchers changed after both runs (commit 5598f1e), and the crossings were not run
+again on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +90,57 @@ four corners. The bias figures below are from that second run, the others from t
      - 5.664
      - 1.314
      - 48.8 to 49.2
+
+vdd33 dip with en held high
+---------------------------
+``make dip`` runs the whole VCO at vctrl = 1.0 V, dips vdd33 to 1.5 V for 1 us with en held high, and
+passes when the ring and clk come back to their frequency from before the dip within 2 %. It was run once,
+while the bias start-up was designed, on the schematic core with its estimated wire loads and the first
+error amplifier (commit 320c493 with the new tulip_bias). It passed at every corner: the frequency after
+the dip was within 0.01 % of the one before, and the clock was steady again 142 ns (tt), 232 ns
+(ss_cold), 163 ns (ss_hot) and 83 ns (ff_hot) after vdd33 returned. A 1.5 V dip leaves vsink at 0.26 to
+0.33 V, so the bias does not die, and its restart from a dead core is shown by the bias bench instead. The
+dip has not been run on the drawn core and the second error amplifier.
+
+Whole VCO power-up with vdd absent
+---------------------------------
+``make powerup`` also ramps vdd33 to 3.6 V in 1 us with vdd, en and the clock load at 0 V and vctrl at
+1.3 V, with the whole VCO and its drawn core, and reads the current from vdd33 in the last 100 ns of a
+200 ns hold after the ramp. On commit 118cb71 it fails. The level shifter alone keeps en33 under 50 mV,
+but inside the whole VCO en33 rises to 3.47 V at tt and 3.46 V at ff_hot, and vdd33 then draws 110 and
+117 uA. At ss_cold and ss_hot en33 peaks at 0.61 and 0.63 V and 0.3 and 0.2 uA flow. The PMOS switches
+that en33 drives in the bias and the amplifier tie it to vdd33 through their gate capacitance, while the
+NMOS switches on en33b hold that node to ground, so a fast ramp pushes the latch the wrong way. The case
+is open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - en33 peak (mV)
+     - vring peak (mV)
+     - vg peak (mV)
+     - vdd33 current after the ramp (nA)
+   * - tt
+     - 3470.6
+     - 19.8
+     - 553.5
+     - 110058
+   * - ss_cold
+     - 605.6
+     - 14.6
+     - 374.6
+     - 299
+   * - ss_hot
+     - 628.5
+     - 13.7
+     - 472.4
+     - 201
+   * - ff_hot
+     - 3462.3
+     - 25.5
+     - 436.4
+     - 116599
 
 Ring alone over its supply
 --------------------------

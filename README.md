@@ -9,9 +9,11 @@ The ring is the MOS differential-amplifier VCO (differential amplifier with a PM
 inverters, the second feeding the amplifier's inverting input; Section 2 and Table 1 of the paper on a MOS
 differential amplifier with active load). Its own supply, vring, is the tuning variable. An sg13_hv error
 amplifier compares vctrl with vrep, the output of a 1/8 replica follower loaded by 1/8 copies of the ring
-stages, and drives both follower gates, so vring follows vctrl one to one. A clamp comparator keeps vring
-below 1.32 V. An AC-coupled self-biased inverter on V+ restores the ring swing to the 1.2 V rail, and two
-inverters drive the 100 fF clock load.
+stages, and drives both follower gates, so vring follows vctrl one to one. Its NMOS output mirrors are
+cascoded and its PMOS pull-up is long, which holds vring to about 2 mV per volt of the 3.3 V rail, and a
+preset fed from vdd33 lifts vg to one follower threshold within about 10 ns of enable. A clamp comparator
+keeps vring below 1.32 V against vclamp, which a source follower buffers. An AC-coupled self-biased inverter
+on V+ restores the ring swing to the 1.2 V rail, and two inverters drive the 100 fF clock load.
 
 ```
  vdd33 ──┬──────────────┬──────────────────────┬──────────────────────────┐
@@ -19,7 +21,7 @@ inverters drive the 100 fF clock load.
  en ─▶ level shift ─ en33 ─▶ bias ── iea ─▶ error amplifier ◀── vctrl (one gate)
          │          vclamp, vsink │           │ vg ◀── clamp (vring > vclamp)
          │              │         │           ▼                           │
-         │   ┌──────────┴─────── tulip_core ──────────────────────────┐   │
+         │   ┌──────────┴─────── tulip_core (drawn) ──────────────────┐   │
          │   │ main follower (8) ── vring     replica follower (1) ── vrep ─┘
          │   │ sink 80 uA                     sink 10 uA             │
          │   │ ring: amplifier ▶ inverter 1 ▶ inverter 2             │
@@ -31,38 +33,46 @@ inverters drive the 100 fF clock load.
 
 ## Results
 
-Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit 2c3b8dd
-(2026-12-25). Every figure comes from the schematic netlists with estimated wire loads; no layout is
-extracted yet, so the rows that the specification sets on the extracted core are judged on the schematic
-until the core is drawn. The verdict of that run is SIGNOFF OPEN.
+Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit 5598f1e (2026-12-25),
+with the drawn core extracted inside the whole VCO. The other blocks are schematics, and every row that the
+specification sets on the schematic is judged on them. The schematic of the core no longer carries
+estimated wire loads, and this circuit was not run with the core as a schematic, so the table gives the
+extracted figures only. The core's own configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with
+zero DRC errors, an LVS match and core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| tuning_low (GHz) | at most 1.0 | 0.622 | 0.351 | 0.569 | 0.440 | met |
-| tuning_high (GHz) | at least 2.0 | 3.475 | 2.603 | 2.694 | 4.388 | met |
-| gain_ratio | at most 2.5 | 1.316 | 1.137 | 1.145 | 1.298 | met |
-| duty_low (%) | at least 45 | 49.14 | 51.07 | 50.22 | 49.05 | met |
-| duty_high (%) | at most 55 | 50.69 | 53.12 | 52.04 | 50.03 | met |
-| pushing (MHz/V) | at most 50 | 80.1 | 89.4 | 69.5 | 74.4 | pending |
-| power (mW) | at most 7, tt | 1.71 | | | | met |
+| tuning_low (GHz) | at most 1.0 | 0.585 | 0.556 | 0.454 | 0.757 | met |
+| tuning_high (GHz) | at least 2.0 | 4.328 | 3.397 | 3.320 | 5.338 | met |
+| gain_ratio | at most 2.5 | 1.261 | 1.181 | 1.186 | 1.237 | met |
+| duty_low (%) | at least 45 | 48.60 | 48.32 | 48.92 | 49.18 | met |
+| duty_high (%) | at most 55 | 49.71 | 50.13 | 50.09 | 49.64 | met |
+| pushing (MHz/V) | at most 50 | 2.04 | 3.54 | 3.76 | 1.47 | met |
+| power (mW) | at most 7, tt | 2.19 | | | | met |
 | control_current (nA) | at most 100, ff_hot | | | | 0.0039 | met |
-| loop_phase_margin (deg) | at least 50 | 72.1 | not measured | 74.5 | 64.6 | pending |
-| clamp_phase_margin (deg) | at least 50 | 86.8 | not measured | 88.0 | 85.5 | pending |
-| start_time (ns) | at most 200 | 233.0 | not measured | 227.4 | 160.4 | pending |
+| loop_phase_margin (deg) | at least 50 | 61.96 | 62.67 | 63.76 | 60.57 | met |
+| clamp_phase_margin (deg) | at least 50 | 63.87 | 61.92 | 65.29 | 62.95 | met |
+| step_phase_margin (deg, own row) | at least 50 | | 71.56 | | 72.76 | met |
+| start_time (ns) | at most 200 | 68.1 | 103.8 | 83.4 | 45.1 | met |
 | start_all_states | 0, tt | 0 | | | | met |
-| bias_start (ns) | at most 100 | 10.6 | 13.0 | 8.4 | 7.0 | met |
-| clamp (V) | at most 1.32 | 1.251 | 1.226 | 1.244 | 1.273 | met |
-| duty_low_mismatch (%) | at least 45 | 49.00 (worst of 6) | | | | met |
-| duty_high_mismatch (%) | at most 55 | 52.42 (worst of 6) | | | | met |
-| pushing_mismatch (MHz/V) | at most 50 | 83.5 (worst of 6) | | | | pending |
-| clamp_mismatch (V) | at most 1.32 | 1.300 (worst of 6) | | | | met |
+| bias_start (ns) | at most 100 | 24.1 | 43.3 | 37.3 | 11.3 | met |
+| clamp (V) | at most 1.32 | 1.242 | 1.215 | 1.252 | 1.277 | met |
+| duty_low_mismatch (%) | at least 45 | 48.52 (worst of 6) | | | | met |
+| duty_high_mismatch (%) | at most 55 | 50.60 (worst of 6) | | | | met |
+| pushing_mismatch (MHz/V) | at most 50 | 4.63 (worst of 6) | | | | met |
+| clamp_mismatch (V) | at most 1.32 | 1.316 (worst of 6) | | | | met |
+| clamp_mismatch_ff_hot (V, own row) | at most 1.32 | | | | 1.355 (worst of 6) | pending |
 | model_agreement (%) | at most 3 | | | | | pending, no model yet |
 | supply_spur (dBc, stretch) | at most −40 | | | | | pending, no model yet |
-| period_jitter (fs, stretch estimate) | at most 300 | 740.6 | not measured | 627.6 | 857.4 | unmet |
+| period_jitter (fs, stretch estimate) | at most 300 | 1300 | 922 (rerun, see below) | 1025 | 1586 | unmet |
 
-The control-input figure includes the 1 TOhm shunt that every run puts on each node (about 1.3 pA at
-1.3 V); the kit's hv PMOS model itself shows only femtoamps of gate current. The open items, with their
-reasons, are in `signoff/pending`.
+Static pushing is small because the amplifier's rail sensitivity now nearly cancels: vring moved
+−0.29 mV per volt of vdd33 at tt. The control-input figure includes the 1 TOhm shunt that every run puts
+on each node (about 1.3 pA at 1.3 V). The period jitter estimate now carries the regulator's noise on
+vring, which the delay cell's output sees. In the CI run the jitter bench stopped at ss_cold, because its
+edge-rate run started the ring from its balance point and read 1.37 GHz; with the ring kicked from the
+testbench, `signoff sim signoff/tulip_ring.toml jitter --corner ss_cold` on the next commit gave 922 fs at
+1.497 GHz. The open items, with their reasons, are in `signoff/pending`.
 
 ## Ports
 
@@ -77,28 +87,45 @@ reasons, are in `signoff/pending`.
 
 ## Use
 
-The main job is the tuning curve of the whole VCO at the typical corner, which prints every step of the
-staircase (vctrl, vring, vring − vctrl, vring − vrep, ring and clock frequency, duty cycle, power) and the
-figures that the limits name:
+The main job is the tuning curve of the whole VCO, with the drawn core extracted, at the typical corner. It
+prints every step of its two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock
+frequency, duty cycle, power) and the figures that the limits name:
 
     make tune
 
-The tests (the frequency extractor, the loop-gain measurement, and the schematics against their device
-lists) run with:
+The tests (the frequency extractor, the loop-gain measurement, the schematics against their device lists,
+and our own measurement of two of the kit's layout rules on small drawn cases) run with:
 
     make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds the netlists from the
-schematics, runs the tests and the whole sign-off, and prints `signoff/pending`. `make powerup` (the level
-shifter's power-up default) and `make ring-sweep` (the ring alone over its supply at every corner) are kept
-outside CI, and their results are in `doc/runs.rst`.
+`make test` then measures the same two rules (LU.b and the wide-metal spacing) on the drawn core. Both
+commands do their own set-up on a fresh machine: a virtual environment under `build/venv` with the pinned
+packages of `requirements.txt`, the netlists from the schematics and the core's GDS from its Magic script.
+`make signoff` runs the whole sign-off of the VCO, and `.ci/run` does what CI does: the tests, the main job,
+a whole `signoff run` of every configuration in `signoff/`, and the list of open items. `make crossings`,
+`make dip`, `make powerup` and `make ring-sweep` are kept outside CI, and their results are in
+`doc/runs.rst`.
 
 ## Tools
 
-The project needs xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 with
-numpy and pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints
-decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
-open items in `signoff/pending`, which CI prints.
+The project needs xschem, ngspice 45, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
+Python 3.11 (numpy, pytest and the klayout module, pinned in `requirements.txt`), and `signoff`, the
+project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`,
+which CI prints.
+
+## Layout
+
+![tulip_core layout](doc/tulip_core_layout.png)
+
+`layout/tulip_core.tcl` places the kit's own device generators in Magic and draws the wiring, and
+`make layout` writes `build/gds/tulip_core.gds`. The core measures 62.5 by 29.6 um (1,848 um²). The
+followers and their cascodes are each one row of dummy, four main fingers, the replica finger, four main
+fingers and dummy, inside an hv guard ring. The vring sink's eight units sit four on each side of the vrep
+sink's one. The replica stages sit on the rows of the ring stages that they copy, in the same orientation,
+and vo, vp and vm run on Metal3 tracks of equal span with the replica tracks between them. The extraction
+adds 13.6 fF to vo, 17.5 fF to vp and 12.5 fF to vm, which takes about 29 % of the core's speed at
+vring = 1.20 V against the schematic without wire loads (tt).
 
 ## Files
 
@@ -106,52 +133,57 @@ open items in `signoff/pending`, which CI prints.
 |---|---|
 | `xschem/` | one schematic per leaf cell. `place.py` types each one out from its device list in `xschem/src/`, where every device carries the reason for its size |
 | `spice/` | `tulip_vco.spice`, the hand-written top level with the vring decap and the vrep filter |
-| `benches/` | the sign-off benches: plain decks, and Python commands where a bench sweeps or searches |
+| `layout/` | the core's Magic script, the GDS mend for the rhigh layers, the layout plot and our rule measurement |
+| `benches/` | the sign-off benches: plain decks, and Python commands where a bench sweeps or searches; `extra/` holds the runs kept outside CI |
 | `python/tulipring/` | the frequency extractor, the loop-gain measurement and the bench support |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `tests/` | the tests, their inputs in `cases/` and the planted faults in `faults/` |
 | `doc/` | the design review, the notes on design failures, and the runs kept outside CI |
 
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| tune | whole VCO, vctrl down a coarse staircase (1.3 to 0.4 V) and a 20 mV staircase across the band | f_low_ghz, f_high_ghz, kvco_ratio, duty_min_pct, duty_max_pct |
-| push | whole VCO at the vctrl for 1.5 GHz, vdd33 stepped by ±0.1 V inside one transient | static_mhz_per_v, power_mw, and dvring/dvdd33 |
+| tune | whole VCO, vctrl down a coarse staircase (1.3 to 0.4 V), then up a 20 mV staircase across the band from its own operating point | f_low_ghz, f_high_ghz, kvco_ratio, duty_min_pct, duty_max_pct |
+| push | whole VCO at the settled vctrl for 1.5 GHz, vdd33 stepped by ±0.1 V inside one transient | static_mhz_per_v, power_mw, and dvring/dvdd33 |
 | leak | whole VCO, vctrl swept 0 to 1.3 V, enabled and disabled | i_ctrl_na |
 | loop | regulator broken at vrep (0.4, 0.6, 0.85, 1.2 V), both loops broken at vg (1.15 to 1.3 V), clamp broken at its vring sense (1.3 and 3.3 V), by double injection | pm_deg, clamp_pm_deg |
+| step | a 10 mV vctrl step with the ring running at 1.0, 1.5 and 2.0 GHz | pm_deg (from the overshoot), overshoot_pct, settle_ns |
 | start | cold start from en, quick re-enable after running at 1.25 V, release from ring states 1 and 2, at the 1.0 GHz point and at 1.3 V | t_osc_ns, and the times along the start chain |
 | states | whole VCO released from the eight ring states and from its operating point, at 0.8 and 1.3 V (tt) | stuck |
-| bias | en through the level shifter into tulip_bias, from the zero-current state | t_start_ns |
-| clamp | enable at 1.3 V, running and stalled; vctrl at the 3.3 V rail, running and stalled; and a disable case | vring_max_v, and vring − vrep |
+| bias | en through the level shifter into tulip_bias, loaded by the error amplifier, from the zero-current state and from a forced dead state | t_start_ns, t_dead_ns, vclamp_v and its settling |
+| clamp | enable at 1.3 V, running and stalled; vctrl at the 3.3 V rail, running, stalled, and stalled over enable; and a disable case | vring_max_v, the peaks of vring and vclamp |
 | jitter | .noise on inverter 2 held at its trip point, and the edge rate of the running ring (an estimate) | rms_fs |
+| core | tulip_core alone (its own configuration), vg found so that its main follower holds vring at 1.20 V | f_high_ghz |
 
-Loop margins are taken around the DC operating point, where the ring stands at its balance point and
-draws its crowbar current in place of its running current. Every run uses a 1 TOhm shunt from each node
-to ground (`rshunt`), without which the operating point does not converge at ss_cold. A run whose operating
-point still falls back to a transient one is stopped and fails. The staircases and push take their
-operating point with vctrl at 1.3 V for the same reason.
+Every bench that names a frequency finds its control voltage on settled levels: a staircase brackets it,
+and a second run starts from the operating point at the estimate, settles and steps up by 20 mV for the
+local gain. It prints the frequency at which it took each figure and fails beyond 2 % of its target.
+Runs that start from their own operating point below the clamp level give the ring a 0.5 ns current kick
+into V+, because at ss_cold the ring can rest at its balance point there. Every run uses a 1 TOhm shunt
+from each node to ground (`rshunt`). An operating point that still fails is taken again from the node
+voltages of the same circuit's operating points at 1.0 V, 1.3 V and its own level, without changing the
+circuit, and a run whose operating point falls back to a transient one fails.
 
 ## Bench run times
 
-CPU time of one `signoff sim` of each bench at tt (leak at ff_hot, its only corner), without mismatch
-samples:
+CPU time of one `signoff sim` of a bench at one corner, without mismatch samples, from runs made while the
+second circuit was designed:
 
-| bench | CPU time |
-|---|---|
-| tune | 4 min 17 s |
-| push | 5 min 35 s |
-| leak (ff_hot) | 2.4 s |
-| loop | 15 s |
-| start | 4 min 41 s |
-| states | 5 min 53 s |
-| bias | 9.7 s |
-| clamp | 4 min 51 s |
-| jitter | 1 min 50 s |
+| bench | corner | commit | CPU time |
+|---|---|---|---|
+| tune | ss_hot | 1371ed0 | 3 min 26 s |
+| tune | ff_hot | 82d89f4 | 6 min 39 s |
+| push | tt | 1371ed0 | 7 min 31 s |
+| loop | ss_cold | 1371ed0 | 25 s |
+| step | ff_hot | 1371ed0 | 8 min 52 s |
+| start | ss_cold | 1371ed0 | 10 min 17 s |
+| states | tt | 82d89f4 | 9 min 43 s |
+| clamp | ff_hot | 1371ed0, 400 ns enable cases | 11 min 19 s |
+| jitter | tt | 1371ed0 | 3 min 50 s |
+| bias | all four | 9751922 | 1 min 45 s |
 
-These were measured on commit 2c3b8dd with `time signoff sim signoff/tulip_ring.toml BENCH --corner tt
---samples 0`. No single run comes near 15 minutes. Scaled by the corners and samples that each row asks
-for, a whole run comes to about 180 CPU-minutes, within the budget of 240, and the signoff step of the
-clean-clone CI run above took 25 minutes on 8 cores.
-
-A whole `signoff run` adds ss_cold, ss_hot and ff_hot for every bench but states and leak, and six mismatch
-samples of tune, push and clamp.
+The extracted core runs 1.5 to 2 times slower than the schematic did, mostly through the faster ring at
+the top of the band. No single run comes near 15 minutes. The clean-clone `.ci/run` of commit 5598f1e took 46.6 minutes on 8 cores (348
+CPU-minutes), over the 30 minutes that CI aims at. The clamp bench's 16 runs (four corners and twelve
+mismatch samples) and push's ten are the largest part.
