@@ -124,8 +124,17 @@ followers and their cascodes are each one row of dummy, four main fingers, the r
 fingers and dummy, inside an hv guard ring. The vring sink's eight units sit four on each side of the vrep
 sink's one. The replica stages sit on the rows of the ring stages that they copy, in the same orientation,
 and vo, vp and vm run on Metal3 tracks of equal span with the replica tracks between them. The extraction
-adds 13.6 fF to vo, 17.5 fF to vp and 12.5 fF to vm, which takes about 29 % of the core's speed at
-vring = 1.20 V against the schematic without wire loads (tt).
+adds 13.6 fF to vo, 17.5 fF to vp and 12.5 fF to vm. The core bench, with the core's own follower holding
+vring at 1.20 V, shows how much of the ring's speed that takes against the schematic, which carries no
+wire loads (extracted: the clean-clone CI run of commit 5598f1e; schematic: `signoff sim
+signoff/tulip_core.toml core --schematic` on commit 3ab396d):
+
+| corner | schematic (GHz) | extracted (GHz) | speed taken |
+|---|---|---|---|
+| tt | 5.887 | 4.166 | 29 % |
+| ss_cold | 4.813 | 3.340 | 31 % |
+| ss_hot | 4.684 | 3.250 | 31 % |
+| ff_hot | 7.108 | 5.132 | 28 % |
 
 ## Files
 
