@@ -38,7 +38,10 @@ with the drawn core extracted inside the whole VCO. The other blocks are schemat
 specification sets on the schematic is judged on them. The schematic of the core no longer carries
 estimated wire loads, and this circuit was not run with the core as a schematic, so the table gives the
 extracted figures only. The core's own configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with
-zero DRC errors, an LVS match and core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot).
+zero DRC errors, an LVS match and core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot). The VCO's
+configuration ended SIGNOFF FAIL in that run, only because of clamp_mismatch_ff_hot, the row of the
+project's own configuration that the run met for the first time. That row now stands in
+`signoff/pending`, and the whole run has not been repeated since.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
