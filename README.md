@@ -40,7 +40,7 @@ estimated wire loads, and this circuit was not run with the core as a schematic,
 extracted figures only. The core's own configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with
 zero DRC errors, an LVS match and core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot). The VCO's
 configuration ended SIGNOFF FAIL in that run, only because of clamp_mismatch_ff_hot, the row of the
-project's own configuration that the run met for the first time. That row now stands in
+project's own configuration that ran for the first time there. That row now stands in
 `signoff/pending`, and the whole run has not been repeated since.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
