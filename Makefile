@@ -46,7 +46,7 @@ test: venv netlists layout
 
 # main job: the whole VCO's tuning curve at tt
 tune: venv netlists
-	$(RUN) signoff sim $(CONFIG) tune --corner tt
+	$(RUN) signoff sim $(CONFIG) tune --corner tt --samples 0
 
 signoff: venv netlists layout
 	$(RUN) signoff run $(CONFIG)
