@@ -57,7 +57,7 @@ clean:
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: extracted powerup ring-sweep crossings dip
+.PHONY: extracted powerup ring-sweep crossings dip rest
 extracted: build/extracted/tulip_core.spice
 
 build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
@@ -75,3 +75,6 @@ powerup: venv netlists extracted
 
 ring-sweep: venv netlists extracted
 	$(PYTHON) benches/extra/ring_sweep.py
+
+rest: venv netlists extracted
+	$(PYTHON) benches/extra/rest.py

@@ -16,8 +16,6 @@ ENABLE_STOP = 250e-9
 RAIL_STOP = 120e-9
 DISABLE_AT = 5e-9
 DISABLE_READ = 1e-6
-# operating points that fail on their own are taken again from these levels of vctrl, in turn
-SEEDS = [1.0, 1.3]
 
 # V+ held at vring stops the ring with no current drawn from vring (inverter 1's PMOS has no drain-source
 # voltage), which leaves the main follower with only the sink and leakage, the worst case for the clamp.
@@ -27,8 +25,9 @@ STALL = "estall xvco.vp 0 xvco.vring 0 1\n"
 def case(corner, name, control, enable=None, stalled=False, stop=ENABLE_STOP):
     probes = vco.PROBES + ["v(xvco.vclamp)"]
     circuit = lambda level: vco.fixture(corner, level, enable=enable) + (STALL if stalled else "")
-    body = circuit(control) + vco.transient(stop, name, probes, step="10p")
-    spice.run(corner, name, body, f"clamp {name}", seeds=[circuit(level) for level in SEEDS + [control]])
+    # a stalled ring leaves only the slow supply nodes, which need no 10 ps steps
+    body = circuit(control) + vco.transient(stop, name, probes, step="100p" if stalled else "10p")
+    spice.run(corner, name, body, f"clamp {name}", seeds=vco.seeds(corner, control, circuit, vco.SEED_LEVELS))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     time, vring, vrep, vclamp = data["time"], data["v(xvco.vring)"], data["v(xvco.vrep)"], data["v(xvco.vclamp)"]
     peak, clamp_peak = int(np.argmax(vring)), int(np.argmax(vclamp))
@@ -55,8 +54,9 @@ def main():
     name = "disable"
     enable = f"pwl(0 {corner.vdd} {DISABLE_AT:.4e} {corner.vdd} {DISABLE_AT + EDGE:.4e} 0)"
     stop = DISABLE_AT + DISABLE_READ + 5e-9
-    body = vco.fixture(corner, 1.3, enable=enable) + vco.transient(stop, name, step="100p")
-    spice.run(corner, name, body, "clamp disable", seeds=[vco.fixture(corner, level, enable=enable) for level in SEEDS])
+    body = vco.fixture(corner, 1.3, enable=enable) + vco.transient(stop, name, step="500p")
+    circuit = lambda level: vco.fixture(corner, level, enable=enable)
+    spice.run(corner, name, body, "clamp disable", seeds=vco.seeds(corner, 1.3, circuit, vco.SEED_LEVELS[:1]))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     after = data["time"] <= DISABLE_AT + DISABLE_READ
     print(f"disable: vring {data['v(xvco.vring)'][after][-1] * 1e3:.2f} mV and vrep "

@@ -6,14 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from tulipring import loopgain, spice, waveform
+from tulipring import loopgain, spice, vco, waveform
 
 # Breaks: the regulator at the amplifier's vrep input, the clamp at its vring sense input, and both
 # loops together at vg, where vctrl near vclamp puts both input pairs near balance.
 REGULATOR = [0.4, 0.6, 0.85, 1.2]
 HANDOVER = [1.15, 1.2, 1.25, 1.3]
 CLAMP = [1.3, 3.3]
-SEEDS = [1.0, 1.3]
 
 
 def measure(corner, name, control, instance, pin, load_net, drive_net):
@@ -55,7 +54,7 @@ wrdata {name}_i.txt iv_re iv_im
 """
     # an operating point that fails on its own is taken again from those of the same circuit at 1.0 V,
     # at 1.3 V and at its own level, each seeding the next
-    spice.run(corner, name, body, f"loop {name}", seeds=[circuit(level) for level in SEEDS + [control]])
+    spice.run(corner, name, body, f"loop {name}", seeds=vco.seeds(corner, control, circuit, vco.SEED_LEVELS))
     first = waveform.read_wrdata(corner.folder / f"{name}_v.txt")
     second = waveform.read_wrdata(corner.folder / f"{name}_i.txt")
     freq = first["frequency"]

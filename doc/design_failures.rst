@@ -129,9 +129,15 @@ made the operating point fail at the next level. Runs that start from their own 
 clamp level now get a 0.5 ns, 50 uA current pulse into V+ from the testbench, after which the ring runs.
 The cold start from en is not affected, because en moves vring from 0 V. The jitter bench's edge-rate
 run missed its kick at first and stopped the whole CI run's jitter figure at ss_cold (1.37 GHz read
-against 1.5 GHz); with the kick it reads 1.497 GHz there. The balance point is not a
-state that the states bench covers below 0.8 V, so the ring's own start from rest at the bottom of the
-range at ss_cold is listed in ``signoff/pending``.
+against 1.5 GHz); with the kick it reads 1.497 GHz there.
+
+``make rest`` then started the ring from its exact operating point at the 1.0 GHz point of every corner,
+with no kick. The balance point is unstable there at every corner, and the ring grows out of the solver's
+rounding (under 1 nV) to half of vring in 48.8 ns at tt, 31.3 ns at ss_hot and 15.0 ns at ff_hot. At
+ss_cold it grows by about one e-fold in 11 ns and takes 237 ns, so the 150 ns refining runs read it as
+stopped. Thermal noise of a few hundred microvolts on the ring nodes would start it in about 75 ns. At
+0.725 V, below the band at ss_cold, a disturbance of 40 uV decays by 400 times in 10 ns, so there the ring
+does not start from rest by itself and only the kick starts it. Inside the band it does.
 
 Operating points at ss_cold
 ---------------------------

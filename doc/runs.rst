@@ -428,3 +428,34 @@ Level shifter power-up
      - 100us
      - 29.8
      - 3.600
+
+Ring start from rest
+--------------------
+``make rest`` finds the 1.0 GHz point at every corner and starts the whole VCO there from its operating
+point, with no kick, so that only the solver's rounding moves the ring off its balance point. It passes
+when the ring runs at full swing in the last 20 ns. The circuit was that of commit 414cd10. tt, ss_hot and
+ff_hot ran for 150 ns, and ss_cold, which read as stopped in 150 ns, ran again for 300 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vctrl (V)
+     - ring at the end (GHz)
+     - swing past half of vring (ns)
+   * - tt
+     - 0.7746
+     - 1.0000
+     - 48.8
+   * - ss_cold
+     - 0.8772
+     - 0.9881
+     - 237.3
+   * - ss_hot
+     - 0.8216
+     - 1.0004
+     - 31.3
+   * - ff_hot
+     - 0.6439
+     - 0.9996
+     - 15.0

@@ -13,6 +13,8 @@ BIAS_ALIVE = 0.3
 START = 1.3
 # 50 uA for 0.5 ns moves V+ by several hundred millivolts
 KICK = 50e-6
+# benches with a changed circuit seed a failed operating point from these levels of vctrl, in turn
+SEED_LEVELS = (1.0, START)
 
 
 def fixture(corner, control, enable=None, vdd33=None):
@@ -51,14 +53,15 @@ def staircase(corner, name, levels, first, hold, window, lead=True):
     of the one at 1.3 V where it fails on its own. The ring starts from the operating point by itself.
     """
     # after the jump from the lead level, the first level is held twice over and measured once
-    lead = 2 if lead and levels[0] != START else 0
-    if lead:
+    skipped = 2 if lead and levels[0] != START else 0
+    if skipped:
         levels = [START, levels[0]] + list(levels)
     pwl, stop = spice.staircase(levels, first, hold)
     body = fixture(corner, f"pwl({pwl})") + transient(stop, name)
-    if not lead:
+    if levels[0] != START:
         body = kick() + body
-    spice.run(corner, name, body, f"{name} staircase", seeds=[fixture(corner, START), fixture(corner, levels[0])])
+    neighbours = [START] if levels[0] == START else [START, levels[0]]
+    spice.run(corner, name, body, f"{name} staircase", seeds=[fixture(corner, level) for level in neighbours])
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     if data["v(xvco.vsink)"][0] < BIAS_ALIVE:
         raise waveform.WaveformError(f"{name}: the bias is off at the start of the run "
@@ -75,7 +78,7 @@ def staircase(corner, name, levels, first, hold, window, lead=True):
         power = -float(np.mean(data["i(vsupply33)"][inside])) * corner.vdd33 \
             - float(np.mean(data["i(vsupply)"][inside])) * corner.vdd
         points.append(dict(vctrl=level, vring=vring, vrep=vrep, ring=ring, clock=clock, power=power))
-    return points[lead:]
+    return points[skipped:]
 
 
 def kick():
@@ -153,6 +156,8 @@ def on_target(label, freq_hz, target_hz):
                                      f"from {target_hz / 1e9:.3f} GHz")
 
 
-def seeds(corner, control):
-    """Neighbours whose operating points converge, nearest last: vctrl at 1.3 V, then at `control`."""
-    return [fixture(corner, START), fixture(corner, control)]
+def seeds(corner, control, circuit=None, levels=(START,)):
+    """Neighbours whose operating points converge, nearest last: the circuit at `levels` of vctrl, then at
+    `control`. circuit(level) is the fixture unless a bench changes it."""
+    circuit = circuit or (lambda level: fixture(corner, level))
+    return [circuit(level) for level in list(levels) + [control]]
