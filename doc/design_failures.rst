@@ -227,3 +227,21 @@ path back at 12x gave 1.292 V but only 52.7 degrees at ss_cold. The catchers now
 integrator capacitor is 0.36 pF, which gives 1.277 V at ff_hot, 1.252 V at ss_hot and 1.242 V at tt in that
 case, with every loop point at 60.5 degrees or more at ss_cold, tt and ff_hot (clamp and loop benches,
 scratch copies of commit 118cb71 with only that case kept).
+
+Level shifter powering up enabled
+---------------------------------
+With vdd held at 0 V while vdd33 ramped to 3.6 V, the level shifter alone stayed disabled, but inside the
+whole VCO en33 rose to 3.46 to 3.50 V (tt and ff_hot with a 1 us ramp, tt and ss_hot with 100 us) and vdd33
+drew 102 to 117 uA. The PMOS disable switches on en33 have their sources on vdd33 and are on while en33 is
+low, so their whole gate capacitance lifts en33 with the rail. The NMOS switches on en33b hold that node
+down in the same way. Together they outweigh the gate-capacitor divider and the long pull-down that set the
+latch's power-up state.
+
+The fix is a vdd-absent detector in the vdd33 domain. A stack of long hv PMOS with their gates on vdd pulls
+a node ``absent`` up while vdd is missing, and an hv NMOS on ``absent`` holds en33 at ground with a DC path,
+so the state holds for any ramp rate. An hv NMOS on vdd pulls ``absent`` down once vdd is up, and the stack
+then draws 24 to 48 nA from vdd33 at the four corners. The first attempt had the stack alone, and en33
+still peaked at 538 mV at tt and 570 mV at ff_hot on the 1 us ramp, because the stack's own channel
+capacitance held ``absent`` near 0.18 V until the end of the ramp. A 150 fF MIM capacitor from vdd33 to
+``absent`` now lifts it on fast ramps, and en33 peaks at 168 mV at worst (ss_cold, 1 us). Enable and
+disable inside the whole VCO are at most 34 ps slower.

@@ -183,6 +183,50 @@ column says, and the last column names what covers each finding now.
      - Wide-swing cascode bias, and a wider pull-down with any current increase.
      - ``loop`` at vctrl = 0.4 V, every corner.
 
+Review of the power-up default
+------------------------------
+
+Inside the whole VCO the level shifter powered up enabled when vdd33 rose with vdd absent. Its fix adds a
+vdd-absent detector: a long hv PMOS stack from vdd33 with its gates on vdd lifts a node ``absent``, which
+holds en33 low through an hv NMOS, while an hv NMOS on vdd pulls ``absent`` down once vdd is up. A
+reviewer who had no part in it got the specification and that plan while the first cut was being drawn,
+built the shifter and a load from the plan's description in ngspice decks of its own, and worked vdd33
+ramps from 10 ns to 10 ms, both supply orders, vdd parked between 0.3 and 1.08 V, loss of vdd, en toggling
+with vdd33 low, a 50 MHz tone on vdd33 and the sf and fs corners. It found no fault that blocks or risks a
+row. Its load was a model of the VCO, not the VCO's own netlist, and it did not work mismatch, a floating
+vdd or the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - vdd parked between 0.4 and 0.8 V with en following it (a brown-out or a very slow rise): the
+       shifter alone draws 2 to 68 uA from vdd33 (68 uA at ff, −20 C, 3.6 V, vdd 0.70 V rising), and at
+       tt with vdd falling to 0.60 V en33 stays at 2.68 V.
+     - margin
+     - None. vdd is then below its range of 1.08 to 1.32 V, and on a normal vdd ramp the current lasts
+       only while vdd crosses that window. A vdd-good gate on en would remove it.
+     - Not covered by a bench.
+   * - P2
+     - The stack's current with vdd up peaks at ff and −20 C with vdd33 at 3.6 V and vdd at 1.08 V, not at
+       ff_hot: 103 nA with four 50 um devices, over the 100 nA aimed at.
+     - margin
+     - The stack is 24 devices of 10 um (240 um), which draws 86.9 nA there (an operating point at
+       those conditions, outside the limits' corners).
+     - ``make powerup`` prints the current at the four corners.
+   * - P3
+     - The stack's 50 um devices are outside the kit's device range (10 um at most for an hv PMOS), so
+       its generator cannot draw them.
+     - margin
+     - Every device is 10 um long.
+     - The device list.
+
 Review of the first circuit
 ---------------------------
 

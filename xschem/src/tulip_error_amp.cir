@@ -42,8 +42,8 @@ XM45 preset_top en33b vdd33 vdd33 sg13_hv_pmos w=2u l=0.4u ng=1 m=1 $ rated leng
 XR3 preset_top preset vss rppd w=0.5e-6 l=150e-6 m=1 b=0 $ about 20 uA, independent of the bias start
 XM46 preset preset preset_mid vss sg13_hv_nmos w=12u l=0.45u ng=2 m=1 $ two follower fingers, below the replica density
 XM47 preset_mid preset_mid vss vss sg13_hv_nmos w=12u l=0.45u ng=2 m=1 $ as XM46
-XM48 vdd33 preset vg vss sg13_hv_nmos w=16u l=0.45u ng=1 m=1 $ lifts vg to a follower threshold, off above it
-XM49 vdd33 preset comp vss sg13_hv_nmos w=16u l=0.45u ng=1 m=1 $ same for the compensation capacitor
+XM48 vdd33 preset vg vss sg13_hv_nmos w=16u l=0.45u ng=2 m=1 $ lifts vg to a follower threshold, off above it
+XM49 vdd33 preset comp vss sg13_hv_nmos w=16u l=0.45u ng=2 m=1 $ same for the compensation capacitor
 * clamp integrator
 XC2 integrator vss cap_cmim w=15.5e-6 l=15.5e-6 m=1 $ 0.36 pF, fast enough to take over from the 4x fast path at enable
 XM24 vg integrator vss vss sg13_hv_nmos w=8u l=1u ng=4 m=1 $ sinks the saturated amplifier current
