@@ -245,3 +245,30 @@ still peaked at 538 mV at tt and 570 mV at ff_hot on the 1 us ramp, because the 
 capacitance held ``absent`` near 0.18 V until the end of the ramp. A 150 fF MIM capacitor from vdd33 to
 ``absent`` now lifts it on fast ramps, and en33 peaks at 168 mV at worst (ss_cold, 1 us). Enable and
 disable inside the whole VCO are at most 34 ps slower.
+
+Clamp level spread over mismatch
+--------------------------------
+The first whole run with six mismatch samples at ff_hot read 1.355 and 1.346 V in the enable case with
+vctrl at the rail and the ring stalled, over the 1.32 V limit. vclamp itself carried the error: its
+sigma over 30 seeds at ff_hot was 55 mV (operating points of the bias block with its load). Zeroing the
+deviations of one group of devices at a time showed where it came from. The offset of the core pair
+XM6/XM8 adds to the 55 mV delta-VBE and reaches vclamp 6.6 times over, which gave +31 to +48 mV in the
+worst samples. The core mirror's bottom devices (1u/0.5u) gave up to 54 mV, the copy into the clamp leg
+up to 17 mV, and the follower pair at most 6 mV. The clamp comparators in the amplifier add only 3 to
+11 mV to the gap between vclamp and the peak of vring.
+
+Attempt 1, kept: the core pair at 8u/2u and the mirror's bottom devices (and their copies) at 2u/1u. The
+sigma fell to 28.6 mV, and the sink and amplifier currents were trimmed back to their old values. Larger
+devices were tried and dropped because the bias start-up slowed (12u/3u gave 179 to 188 ns at ss_cold,
+10u/2.5u gave up to 139 ns from the dead state).
+
+Attempt 2, dropped: XR4 built from four units in series and parallel. The sigma stayed at 28.5 mV and
+vclamp rose by 7 to 9 mV.
+
+Attempt 3, dropped: an emitter ratio of 24 with a longer XR4. The sigma fell to 21.5 mV, but the core
+overshot at enable and vclamp peaked 29 to 33 mV high just as vring peaked, so the clamp case rose to
+1.285 V at ff_hot nominal and 1.315 V in its worst sample.
+
+A shorter PTAT leg (vclamp 10 mV lower) met 1.30 V in every sample, but put vclamp at 1.194 V at ss_cold,
+below the loop bench's 1.20 V point, where the regulator loop then has no crossover. The leg is at
+29.0 um, which keeps vclamp at 1.203 V at ss_cold.
