@@ -67,8 +67,11 @@ build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_c
 crossings: venv netlists layout
 	$(RUN) signoff run benches/extra/crossings.toml
 
-dip: venv netlists extracted
-	for corner in tt ss_cold ss_hot ff_hot; do $(PYTHON) benches/extra/dip.py $$corner || exit 1; done
+# one target a corner, so that make -j4 dip runs them side by side
+dip: dip-tt dip-ss_cold dip-ss_hot dip-ff_hot
+
+dip-%: venv netlists extracted
+	$(PYTHON) benches/extra/dip.py $*
 
 powerup: venv netlists extracted
 	$(PYTHON) benches/extra/powerup.py

@@ -17,9 +17,12 @@ The first run (commit 1371ed0) met every row except bias_start: at ss_cold_hv, f
 bias deck stopped with "the kick is still on after start-up", because the start-up's long load, whose gate
 sits on vdd33, held the sense node near the kick's threshold and left the kick at 0.35 to 0.48 V. The
 load went from 7 to 10 um (commit 501804c), and the bias bench then passed at the five crossings and the
-four corners. The bias figures below are from that second run, the others from the first. The clamp
-integrator and its catchers changed after both runs (commit 5598f1e), and the crossings were not run
-again on that commit.
+four corners.
+
+The run was repeated on commit eb59161, with the clamp integrator of commit 5598f1e, the larger bias core
+and the level shifter's vdd-absent detector. Every row was met at every crossing (SIGNOFF PASS, 589 s of
+the spec check). The table is from that run. The slowest bias start is now 63.3 ns (ss_mos_bcs), where it
+was 44.3 ns before the bias core grew.
 
 .. list-table::
    :header-rows: 1
@@ -37,110 +40,71 @@ again on that commit.
      - duty (%)
    * - ss_cold_hv
      - 3.339
-     - 55.4
-     - 55.6
-     - 5.6
-     - 8.3
+     - 62.5
+     - 62.0
+     - 6.2
+     - 8.2
      - 1.217
-     - 0.622
-     - 3.625
-     - 1.186
-     - 48.2 to 50.1
+     - 0.554
+     - 3.475
+     - 1.185
+     - 48.3 to 50.1
    * - ff_hot_low
      - 5.132
-     - 60.2
-     - 66.7
-     - 33.3
-     - 40.1
-     - 1.222
-     - 0.833
-     - 5.462
-     - 1.271
-     - 49.2 to 50.2
+     - 60.7
+     - 64.7
+     - 51.4
+     - 75.4
+     - 1.216
+     - 0.766
+     - 5.208
+     - 1.231
+     - 49.3 to 50.1
    * - ff_cold
      - 5.285
-     - 56.3
-     - 55.4
-     - 4.6
+     - 58.7
+     - 61.2
+     - 4.7
      - 6.5
-     - 1.230
-     - 0.360
-     - 5.759
-     - 1.318
-     - 49.0 to 49.3
+     - 1.220
+     - 0.879
+     - 5.463
+     - 1.370
+     - 48.9 to 49.3
    * - ss_mos_bcs
      - 3.355
-     - 58.0
-     - 56.5
-     - 44.3
-     - 49.8
-     - 1.208
-     - 0.732
-     - 3.545
-     - 1.164
-     - 48.4 to 50.0
+     - 59.0
+     - 57.3
+     - 63.3
+     - 77.4
+     - 1.211
+     - 0.667
+     - 3.426
+     - 1.176
+     - 48.1 to 50.1
    * - ff_mos_wcs
      - 5.170
-     - 59.8
-     - 61.4
-     - 4.8
-     - 7.1
-     - 1.230
-     - 0.573
-     - 5.664
-     - 1.314
-     - 48.8 to 49.2
+     - 57.4
+     - 63.4
+     - 5.4
+     - 7.3
+     - 1.220
+     - 0.512
+     - 5.386
+     - 1.292
+     - 48.8 to 49.3
 
 vdd33 dip with en held high
 ---------------------------
 ``make dip`` runs the whole VCO at vctrl = 1.0 V, dips vdd33 to 1.5 V for 1 us with en held high, and
-passes when the ring and clk come back to their frequency from before the dip within 2 %. It was run once,
-while the bias start-up was designed, on the schematic core with its estimated wire loads and the first
-error amplifier (commit 320c493 with the new tulip_bias). It passed at every corner: the frequency after
-the dip was within 0.01 % of the one before, and the clock was steady again 142 ns (tt), 232 ns
-(ss_cold), 163 ns (ss_hot) and 83 ns (ff_hot) after vdd33 returned. A 1.5 V dip leaves vsink at 0.26 to
-0.33 V, so the bias does not die, and its restart from a dead core is shown by the bias bench instead. The
-dip has not been run on the drawn core and the second error amplifier.
-
-Whole VCO power-up with vdd absent
----------------------------------
-``make powerup`` also ramps vdd33 to 3.6 V in 1 us with vdd, en and the clock load at 0 V and vctrl at
-1.3 V, with the whole VCO and its drawn core, and reads the current from vdd33 in the last 100 ns of a
-200 ns hold after the ramp. On commit 118cb71 it fails. The level shifter alone keeps en33 under 50 mV,
-but inside the whole VCO en33 rises to 3.47 V at tt and 3.46 V at ff_hot, and vdd33 then draws 110 and
-117 uA. At ss_cold and ss_hot en33 peaks at 0.61 and 0.63 V and 0.3 and 0.2 uA flow. The PMOS switches
-that en33 drives in the bias and the amplifier tie it to vdd33 through their gate capacitance, while the
-NMOS switches on en33b hold that node to ground, so a fast ramp pushes the latch the wrong way. The case
-is open in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - en33 peak (mV)
-     - vring peak (mV)
-     - vg peak (mV)
-     - vdd33 current after the ramp (nA)
-   * - tt
-     - 3470.6
-     - 19.8
-     - 553.5
-     - 110058
-   * - ss_cold
-     - 605.6
-     - 14.6
-     - 374.6
-     - 299
-   * - ss_hot
-     - 628.5
-     - 13.7
-     - 472.4
-     - 201
-   * - ff_hot
-     - 3462.3
-     - 25.5
-     - 436.4
-     - 116599
+passes when the ring and clk come back to their frequency from before the dip within 2 %. It takes 10 to
+25 minutes a corner, and ``make -j4 dip`` runs the four corners side by side. On commit eb59161, with the
+drawn core extracted, it passed at every corner. The frequency after the dip matched the one before to
+0.01 %, and the clock was steady again 56.5 ns (tt), 144.8 ns (ss_cold), 59.7 ns (ss_hot) and 17.7 ns
+(ff_hot) after vdd33 returned. vctrl = 1.0 V puts the ring at 2.60, 1.84, 2.04 and 3.57 GHz there. A 1.5 V
+dip leaves vsink at 0.28 to 0.33 V, so the bias does not die, and its restart from a dead core is shown
+by the bias bench instead. The first run, on the schematic core with the first error amplifier (commit
+320c493), recovered in 83 to 232 ns.
 
 Ring alone over its supply
 --------------------------
@@ -384,50 +348,71 @@ The band of 1.0 to 2.0 GHz lies between about 0.67 V (ff_hot) and 1.07 V (ss_col
      - 44.6
      - 17.6
 
-Level shifter power-up
-----------------------
-``make powerup`` holds vdd and en at 0 V and ramps vdd33 from 0 to 3.6 V in 1 us and in 100 us, with
-30 fF on each output (commit 0df87f4). en33 must stay under 0.3 V. It stays under 50 mV at every corner.
+Power-up with vdd absent
+------------------------
+``make powerup`` holds vdd and en at 0 V and ramps vdd33 from 0 to 3.6 V in 1 us and in 100 us, first with
+the level shifter alone (30 fF on each output) and then with the whole VCO, its drawn core and vctrl at
+1.3 V. en33 must stay under 0.3 V, and the current from vdd33 in the second half of the hold after the
+ramp (200 ns after 1 us, 10 us after 100 us) must stay under 1 uA. It also prints the level shifter's
+current from vdd33 with vdd up (under 100 nA), and the enable and disable delays inside the whole VCO at
+ss_cold and ff_hot. Commit eb59161 passes at every corner. The 1 us figures of current are the tail of the
+ramp's displacement current, and they fall to a few nanoamps with the 100 us ramp.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - ramp
-     - en33 peak (mV)
-     - en33b at the end (V)
+     - en33 peak, shifter alone (mV)
+     - en33 peak, whole VCO (mV)
+     - vdd33 current after the ramp (nA)
    * - tt
-     - 1us
-     - 43.4
-     - 3.598
+     - 1 us
+     - 18.5
+     - 135.1
+     - 528.9
    * - tt
-     - 100us
-     - 26.9
-     - 3.600
+     - 100 us
+     - 12.5
+     - 87.6
+     - 2.1
    * - ss_cold
-     - 1us
-     - 43.1
-     - 3.598
+     - 1 us
+     - 22.7
+     - 168.5
+     - 692.7
    * - ss_cold
-     - 100us
-     - 27.5
-     - 3.600
+     - 100 us
+     - 17.7
+     - 129.6
+     - 1.9
    * - ss_hot
-     - 1us
-     - 48.1
-     - 3.597
+     - 1 us
+     - 18.2
+     - 126.9
+     - 540.2
    * - ss_hot
-     - 100us
-     - 31.8
-     - 3.600
+     - 100 us
+     - 12.0
+     - 68.1
+     - 3.2
    * - ff_hot
-     - 1us
-     - 47.5
-     - 3.597
+     - 1 us
+     - 13.0
+     - 87.5
+     - 421.8
    * - ff_hot
-     - 100us
-     - 29.8
-     - 3.600
+     - 100 us
+     - 6.0
+     - 23.4
+     - 8.2
+
+With vdd up, the level shifter draws 42.2 nA (tt), 33.5 nA (ss_cold), 24.5 nA (ss_hot) and 47.9 nA
+(ff_hot) from vdd33, the same enabled and disabled. en rising to en33 rising takes 2.485 ns at ss_cold and
+2.045 ns at ff_hot, and en falling to en33 falling 0.420 and 0.205 ns.
+
+Before the detector was added (commit 118cb71, 1 us ramp only), en33 inside the whole VCO rose to 3.47 V at
+tt and 3.46 V at ff_hot and vdd33 drew 110 and 117 uA.
 
 Ring start from rest
 --------------------

@@ -12,7 +12,8 @@ amplifier compares vctrl with vrep, the output of a 1/8 replica follower loaded 
 stages, and drives both follower gates, so vring follows vctrl one to one. Its NMOS output mirrors are
 cascoded and its PMOS pull-up is long, which holds vring to about 2 mV per volt of the 3.3 V rail, and a
 preset fed from vdd33 lifts vg to one follower threshold within about 10 ns of enable. A clamp comparator
-keeps vring below 1.32 V against vclamp, which a source follower buffers. An AC-coupled self-biased inverter
+keeps vring below 1.32 V against vclamp, which a source follower buffers. The level shifter
+holds the VCO disabled while vdd is absent and vdd33 rises. An AC-coupled self-biased inverter
 on V+ restores the ring swing to the 1.2 V rail, and two inverters drive the 100 fF clock load.
 
 ```
@@ -106,7 +107,7 @@ commands do their own set-up on a fresh machine: a virtual environment under `bu
 packages of `requirements.txt`, the netlists from the schematics and the core's GDS from its Magic script.
 `make signoff` runs the whole sign-off of the VCO, and `.ci/run` does what CI does: the tests, the main job,
 a whole `signoff run` of every configuration in `signoff/`, and the list of open items. `make crossings`,
-`make dip`, `make powerup` and `make ring-sweep` are kept outside CI, and their results are in
+`make dip`, `make powerup`, `make rest` and `make ring-sweep` are kept outside CI, and their results are in
 `doc/runs.rst`.
 
 ## Tools
