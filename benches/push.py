@@ -25,7 +25,7 @@ def main():
     levels = [corner.vdd33, max(RAIL[0], corner.vdd33 - STEP), min(RAIL[1], corner.vdd33 + STEP)]
     pwl, stop = spice.staircase(levels, FIRST, HOLD)
     # the operating point at the control level settles far sooner than a fall from 1.3 V
-    body = vco.fixture(corner, f"{control:.5f}", vdd33=f"pwl({pwl})") + vco.transient(stop, "push")
+    body = vco.kick() + vco.fixture(corner, f"{control:.5f}", vdd33=f"pwl({pwl})") + vco.transient(stop, "push")
     spice.run(corner, "push", body, "push vdd33 steps", seeds=vco.seeds(corner, f"{control:.5f}")[:1])
     data = waveform.read_wrdata(corner.folder / "push.txt")
     time = data["time"]

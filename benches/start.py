@@ -84,6 +84,8 @@ def enable_case(corner, name, enable, control, t_en, stop, target):
     print(f"{name}: t_osc {t_osc:.1f} ns{note}, clk {freq / 1e9:.4f} GHz at the end "
           f"(steady means every period within 5 % of {'the target' if target else 'the last five'}); "
           f"{chain(data, corner, t_en)}")
+    if steady is None:
+        raise waveform.WaveformError(f"{name}: the clock is not steady within the run, so its start time is unknown")
     return t_osc
 
 
@@ -109,6 +111,9 @@ def state_case(corner, name, state, control, target):
     held = ", ".join(f"{key} {value:.3f} V" for key, value in read.items())
     print(f"{name}: t_osc {t_osc:.1f} ns{note}, clk {freq / 1e9:.4f} GHz at the end; at release {held}, "
           f"vring {vring:.3f} V")
+    # a run shorter than the limit would otherwise pass on its lower bound
+    if steady is None:
+        raise waveform.WaveformError(f"{name}: the clock is not steady within the run, so its start time is unknown")
     return t_osc
 
 

@@ -129,7 +129,9 @@ made the operating point fail at the next level. Runs that start from their own 
 clamp level now get a 0.5 ns, 50 uA current pulse into V+ from the testbench, after which the ring runs.
 The cold start from en is not affected, because en moves vring from 0 V. The jitter bench's edge-rate
 run missed its kick at first and stopped the whole CI run's jitter figure at ss_cold (1.37 GHz read
-against 1.5 GHz); with the kick it reads 1.497 GHz there.
+against 1.5 GHz); with the kick it reads 1.497 GHz there. push's run missed the kick as well, which showed
+only with the schematic core at ss_cold ("the ring is stopped at vdd33 = 3.00 V"); with the kick it gives
+4.82 MHz/V there.
 
 ``make rest`` then started the ring from its exact operating point at the 1.0 GHz point of every corner,
 with no kick. The balance point is unstable there at every corner, and the ring grows out of the solver's

@@ -34,49 +34,66 @@ on V+ restores the ring swing to the 1.2 V rail, and two inverters drive the 100
 
 ## Results
 
-Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit 5598f1e (2026-12-25),
-with the drawn core extracted inside the whole VCO. The other blocks are schematics, and every row that the
-specification sets on the schematic is judged on them. The schematic of the core no longer carries
-estimated wire loads, and this circuit was not run with the core as a schematic, so the table gives the
-extracted figures only. The core's own configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with
-zero DRC errors, an LVS match and core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot). The VCO's
-configuration ended SIGNOFF FAIL in that run, only because of clamp_mismatch_ff_hot, the row of the
-project's own configuration that ran for the first time there. That row now stands in
-`signoff/pending`, and the whole run has not been repeated since.
+Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit e260e5f (2026-12-25,
+with an empty HOME), with the drawn core extracted inside the whole VCO. The other blocks are schematics,
+and every row that the specification sets on the schematic is judged on them. The core's own
+configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with zero DRC errors, an LVS match and
+core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot). The VCO's configuration ended SIGNOFF OPEN:
+every row of the table below that has a figure was met, and what is open is listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| tuning_low (GHz) | at most 1.0 | 0.585 | 0.556 | 0.454 | 0.757 | met |
-| tuning_high (GHz) | at least 2.0 | 4.328 | 3.397 | 3.320 | 5.338 | met |
-| gain_ratio | at most 2.5 | 1.261 | 1.181 | 1.186 | 1.237 | met |
+| tuning_low (GHz) | at most 1.0 | 0.585 | 0.556 | 0.455 | 0.756 | met |
+| tuning_high (GHz) | at least 2.0 | 4.309 | 3.401 | 3.329 | 5.286 | met |
+| gain_ratio | at most 2.5 | 1.263 | 1.185 | 1.188 | 1.236 | met |
 | duty_low (%) | at least 45 | 48.60 | 48.32 | 48.92 | 49.18 | met |
 | duty_high (%) | at most 55 | 49.71 | 50.13 | 50.09 | 49.64 | met |
-| pushing (MHz/V) | at most 50 | 2.04 | 3.54 | 3.76 | 1.47 | met |
-| power (mW) | at most 7, tt | 2.19 | | | | met |
+| pushing (MHz/V) | at most 50 | 1.95 | 3.69 | 3.65 | 1.49 | met |
+| power (mW) | at most 7, tt | 2.20 | | | | met |
 | control_current (nA) | at most 100, ff_hot | | | | 0.0039 | met |
-| loop_phase_margin (deg) | at least 50 | 61.96 | 62.67 | 63.76 | 60.57 | met |
-| clamp_phase_margin (deg) | at least 50 | 63.87 | 61.92 | 65.29 | 62.95 | met |
-| step_phase_margin (deg, own row) | at least 50 | | 71.56 | | 72.76 | met |
-| start_time (ns) | at most 200 | 68.1 | 103.8 | 83.4 | 45.1 | met |
+| loop_phase_margin (deg) | at least 50 | 61.38 | 63.93 | 65.06 | 59.23 | met |
+| clamp_phase_margin (deg) | at least 50 | 63.44 | 62.92 | 66.31 | 61.06 | met |
+| step_phase_margin (deg, own row) | at least 50 | | 71.51 | | 72.77 | met |
+| start_time (ns) | at most 200 | 70.5 | 121.8 | 91.6 | 44.7 | met |
 | start_all_states | 0, tt | 0 | | | | met |
-| bias_start (ns) | at most 100 | 24.1 | 43.3 | 37.3 | 11.3 | met |
-| clamp (V) | at most 1.32 | 1.242 | 1.215 | 1.252 | 1.277 | met |
-| duty_low_mismatch (%) | at least 45 | 48.52 (worst of 6) | | | | met |
-| duty_high_mismatch (%) | at most 55 | 50.60 (worst of 6) | | | | met |
-| pushing_mismatch (MHz/V) | at most 50 | 4.63 (worst of 6) | | | | met |
-| clamp_mismatch (V) | at most 1.32 | 1.316 (worst of 6) | | | | met |
-| clamp_mismatch_ff_hot (V, own row) | at most 1.32 | | | | 1.355 (worst of 6) | pending |
+| bias_start (ns) | at most 100 | 8.3 | 57.1 | 58.2 | 7.7 | met |
+| clamp (V) | at most 1.32 | 1.233 | 1.212 | 1.240 | 1.261 | met |
+| duty_low_mismatch (%) | at least 45 | 47.83 (worst of 6) | | | | met |
+| duty_high_mismatch (%) | at most 55 | 50.04 (worst of 6) | | | | met |
+| pushing_mismatch (MHz/V) | at most 50 | 5.75 (worst of 6) | | | | met |
+| clamp_mismatch (V) | at most 1.32 | 1.276 (worst of 6) | | | | met |
+| clamp_mismatch_ff_hot (V, own row) | at most 1.32 | | | | 1.301 (worst of 6) | met |
 | model_agreement (%) | at most 3 | | | | | pending, no model yet |
 | supply_spur (dBc, stretch) | at most −40 | | | | | pending, no model yet |
-| period_jitter (fs, stretch estimate) | at most 300 | 1300 | 922 (rerun, see below) | 1025 | 1586 | unmet |
+| period_jitter (fs, stretch estimate) | at most 300 | 1293 | 648 | 966 | 1663 | unmet |
 
-Static pushing is small because the amplifier's rail sensitivity now nearly cancels: vring moved
-−0.29 mV per volt of vdd33 at tt. The control-input figure includes the 1 TOhm shunt that every run puts
-on each node (about 1.3 pA at 1.3 V). The period jitter estimate now carries the regulator's noise on
-vring, which the delay cell's output sees. In the CI run the jitter bench stopped at ss_cold, because its
-edge-rate run started the ring from its balance point and read 1.37 GHz; with the ring kicked from the
-testbench, `signoff sim signoff/tulip_ring.toml jitter --corner ss_cold` on the next commit gave 922 fs at
-1.497 GHz. The open items, with their reasons, are in `signoff/pending`.
+Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.28 mV per
+volt of vdd33 at tt. The control-input figure includes the 1 TOhm shunt that every run puts on each node
+(about 1.3 pA at 1.3 V). The period jitter estimate carries the regulator's noise on vring, which the
+delay cell's output sees. The larger bias core of this commit halved the spread of the clamp level over
+mismatch, and it costs some bias start time at ss_cold and ss_hot (43 and 37 ns before).
+
+The schematic core has no estimated wire loads any more, because LVS refuses ideal capacitors, so it is
+faster than a schematic with its wire loads would be. With it in place of the drawn core (`signoff sim
+signoff/tulip_ring.toml tune push --schematic`, same commit), the rows of the core give:
+
+| row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tuning_low (GHz), schematic / extracted | 0.910 / 0.585 | 0.896 / 0.556 | 0.702 / 0.455 | 0.436 / 0.756 |
+| tuning_high (GHz), schematic / extracted | 0 / 4.309 | 0 / 3.401 | 0 / 3.329 | 7.404 / 5.286 |
+| ring at vctrl = 1.3 V (GHz), schematic / extracted | 6.188 / 4.309 | 5.023 / 3.401 | 4.909 / 3.329 | 7.404 / 5.286 |
+| gain_ratio, schematic / extracted | 1.340 / 1.263 | 1.381 / 1.185 | 1.243 / 1.188 | 1.258 / 1.236 |
+| duty (%), schematic / extracted | 48.96 to 50.33 / 48.60 to 49.71 | 48.51 to 51.34 / 48.32 to 50.13 | 49.55 to 51.44 / 48.92 to 50.09 | 49.28 to 50.04 / 49.18 to 49.64 |
+| pushing (MHz/V), schematic / extracted | 2.25 / 1.95 | 4.82 / 3.69 | 3.56 / 3.65 | 2.10 / 1.49 |
+| power (mW), schematic / extracted | 1.86 / 2.20 | | | |
+
+Without the layout's loads the ring runs 4.9 to 7.4 GHz at the top of the control range. At tt, ss_cold
+and ss_hot the shaper and buffer no longer follow it there (from 4.6 GHz at ss_cold), so tune reads no
+clock at 1.3 V and tuning_high reads 0. The band of 1.0 to 2.0 GHz is unaffected. The first schematic run of push stopped at ss_cold,
+because its run started the ring from its balance point without the kick that the other runs below the
+clamp level get. push now kicks the ring too, and the pushing figure at ss_cold is from that second run
+(`signoff sim signoff/tulip_ring.toml push --schematic --corner ss_cold`). The extracted figures in the
+table above were taken before that change.
 
 ## Ports
 
@@ -130,7 +147,7 @@ sink's one. The replica stages sit on the rows of the ring stages that they copy
 and vo, vp and vm run on Metal3 tracks of equal span with the replica tracks between them. The extraction
 adds 13.6 fF to vo, 17.5 fF to vp and 12.5 fF to vm. The core bench, with the core's own follower holding
 vring at 1.20 V, shows how much of the ring's speed that takes against the schematic, which carries no
-wire loads (extracted: the clean-clone CI run of commit 5598f1e; schematic: `signoff sim
+wire loads (extracted: the clean-clone CI runs of commits 5598f1e and e260e5f, which agree to within 1 MHz; schematic: `signoff sim
 signoff/tulip_core.toml core --schematic` on commit 3ab396d):
 
 | corner | schematic (GHz) | extracted (GHz) | speed taken |
@@ -180,23 +197,24 @@ circuit, and a run whose operating point falls back to a transient one fails.
 
 ## Bench run times
 
-CPU time of one `signoff sim` of a bench at one corner, without mismatch samples, from runs made while the
-second circuit was designed:
+Time of each bench job in the clean-clone `.ci/run` of commit e260e5f, from the first to the last file
+that the job wrote. Every job is one Python process running one ngspice at a time, and the machine was
+loaded with eight or more such jobs throughout, so these are close to CPU minutes.
 
-| bench | corner | commit | CPU time |
-|---|---|---|---|
-| tune | ss_hot | 1371ed0 | 3 min 26 s |
-| tune | ff_hot | 82d89f4 | 6 min 39 s |
-| push | tt | 1371ed0 | 7 min 31 s |
-| loop | ss_cold | 1371ed0 | 25 s |
-| step | ff_hot | 1371ed0 | 8 min 52 s |
-| start | ss_cold | 1371ed0 | 10 min 17 s |
-| states | tt | 82d89f4 | 9 min 43 s |
-| clamp | ff_hot | 1371ed0, 400 ns enable cases | 11 min 19 s |
-| jitter | tt | 1371ed0 | 3 min 50 s |
-| bias | all four | 9751922 | 1 min 45 s |
+| bench | tt | ss_cold | ss_hot | ff_hot | mismatch samples |
+|---|---|---|---|---|---|
+| tune | 7.98 | 6.75 | 5.51 | 8.29 | 35.9 (6 at tt) |
+| push | 10.84 | 10.24 | 8.83 | 11.96 | 49.8 (6 at tt) |
+| start | 14.24 | 12.27 | 10.66 | 16.91 | |
+| states | 11.93 | | | | |
+| step | | 7.12 | | 9.87 | |
+| clamp | 5.50 | 3.86 | 3.44 | 6.60 | 67.8 (6 at tt, 6 at ff_hot) |
+| jitter | 4.29 | 4.74 | 3.51 | 5.06 | |
+| loop | 0.97 | 1.09 | 1.02 | 0.95 | 3.2 (the planted fault, four corners) |
+| leak | | | | 0.10 | |
+| core (drawn core alone) | 2.59 | 2.51 | 2.53 | 2.56 | |
 
-The extracted core runs 1.5 to 2 times slower than the schematic did, mostly through the faster ring at
-the top of the band. No single run comes near 15 minutes. The clean-clone `.ci/run` of commit 5598f1e took 46.6 minutes on 8 cores (348
-CPU-minutes), over the 30 minutes that CI aims at. The clamp bench's 16 runs (four corners and twelve
-mismatch samples) and push's ten are the largest part.
+The whole run took 50.5 minutes on 8 cores (352 CPU-minutes of user time), over the 30 minutes that CI
+aims at. The clamp bench's stalled cases now take 100 ps steps, which cut its run at tt from 6.1 to
+4.1 minutes (run alone), but running both configurations at once did not shorten the whole. The step bench, whose three
+passes run in series, was the last job to finish. No single job comes near 20 minutes.
