@@ -70,12 +70,12 @@ every row of the table below that has a figure was met, and what is open is list
 Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.28 mV per
 volt of vdd33 at tt. The control-input figure includes the 1 TOhm shunt that every run puts on each node
 (about 1.3 pA at 1.3 V). The period jitter estimate carries the regulator's noise on vring, which the
-delay cell's output sees. The larger bias core of this commit halved the spread of the clamp level over
+delay cell's output sees. The larger bias core of commit eb59161 halved the spread of the clamp level over
 mismatch, and it costs some bias start time at ss_cold and ss_hot (43 and 37 ns before).
 
 The schematic core has no estimated wire loads any more, because LVS refuses ideal capacitors, so it is
 faster than a schematic with its wire loads would be. With it in place of the drawn core (`signoff sim
-signoff/tulip_ring.toml tune push --schematic`, same commit), the rows of the core give:
+signoff/tulip_ring.toml tune push --schematic` on commit e260e5f), the rows of the core give:
 
 | row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
