@@ -56,7 +56,7 @@ def main():
     stop = DISABLE_AT + DISABLE_READ + 5e-9
     body = vco.fixture(corner, 1.3, enable=enable) + vco.transient(stop, name, step="500p")
     circuit = lambda level: vco.fixture(corner, level, enable=enable)
-    spice.run(corner, name, body, "clamp disable", seeds=vco.seeds(corner, 1.3, circuit, vco.SEED_LEVELS[:1]))
+    spice.run(corner, name, body, "clamp disable", seeds=vco.seeds(corner, 1.3, circuit, vco.SEED_LEVELS))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     after = data["time"] <= DISABLE_AT + DISABLE_READ
     print(f"disable: vring {data['v(xvco.vring)'][after][-1] * 1e3:.2f} mV and vrep "

@@ -60,8 +60,7 @@ def staircase(corner, name, levels, first, hold, window, lead=True):
     body = fixture(corner, f"pwl({pwl})") + transient(stop, name)
     if levels[0] != START:
         body = kick() + body
-    neighbours = [START] if levels[0] == START else [START, levels[0]]
-    spice.run(corner, name, body, f"{name} staircase", seeds=[fixture(corner, level) for level in neighbours])
+    spice.run(corner, name, body, f"{name} staircase", seeds=seeds(corner, levels[0]))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     if data["v(xvco.vsink)"][0] < BIAS_ALIVE:
         raise waveform.WaveformError(f"{name}: the bias is off at the start of the run "
@@ -158,6 +157,7 @@ def on_target(label, freq_hz, target_hz):
 
 def seeds(corner, control, circuit=None, levels=(START,)):
     """Neighbours whose operating points converge, nearest last: the circuit at `levels` of vctrl, then at
-    `control`. circuit(level) is the fixture unless a bench changes it."""
+    `control`, which is not repeated where it is one of the levels. circuit(level) is the fixture unless a
+    bench changes it."""
     circuit = circuit or (lambda level: fixture(corner, level))
-    return [circuit(level) for level in list(levels) + [control]]
+    return [circuit(level) for level in levels if level != control] + [circuit(control)]
