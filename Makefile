@@ -45,11 +45,21 @@ test: venv netlists layout
 	$(PYTHON) layout/rules.py build/gds/tulip_core.gds --cell tulip_core
 
 # main job: the whole VCO's tuning curve at tt
-tune: venv netlists
+tune: venv netlists merged
 	$(RUN) signoff sim $(CONFIG) tune --corner tt --samples 0
 
-signoff: venv netlists layout
-	$(RUN) signoff run $(CONFIG)
+# every configuration at once, each with its log under build/; the verdict lines decide
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: venv netlists layout merged
+	@for config in $(CONFIGS); do \
+		$(RUN) signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		log=build/signoff_$$(basename $$config .toml).log; \
+		echo; echo "$$config:"; cat $$log; \
+		case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -57,12 +67,18 @@ clean:
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: extracted powerup ring-sweep crossings dip rest
+.PHONY: extracted merged powerup ring-sweep crossings dip rest
 extracted: build/extracted/tulip_core.spice
 
 build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
 	$(RUN) signoff extract signoff/tulip_core.toml
 	@test -s $@
+
+# Magic's extraction with its parallel fingers merged, which the whole VCO's benches simulate
+merged: build/extracted/tulip_core_merged.spice
+
+build/extracted/tulip_core_merged.spice: build/extracted/tulip_core.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
 
 crossings: venv netlists layout
 	$(RUN) signoff run benches/extra/crossings.toml
@@ -70,14 +86,14 @@ crossings: venv netlists layout
 # one target a corner, so that make -j4 dip runs them side by side
 dip: dip-tt dip-ss_cold dip-ss_hot dip-ff_hot
 
-dip-%: venv netlists extracted
+dip-%: venv netlists merged
 	$(PYTHON) benches/extra/dip.py $*
 
-powerup: venv netlists extracted
+powerup: venv netlists merged
 	$(PYTHON) benches/extra/powerup.py
 
-ring-sweep: venv netlists extracted
+ring-sweep: venv netlists merged
 	$(PYTHON) benches/extra/ring_sweep.py
 
-rest: venv netlists extracted
+rest: venv netlists merged
 	$(PYTHON) benches/extra/rest.py

@@ -12,8 +12,14 @@ from tulipring import spice, vco, waveform
 
 EDGE = 100e-12
 EN_RISE = 2e-9
-ENABLE_STOP = 250e-9
-RAIL_STOP = 120e-9
+# vring peaks within 100 ns of enable at tt (140 ns at ss_cold), and the ring's 10 ps steps make the running
+# case the costly one, while the stalled cases take 100 ps steps and run on as vclamp creeps up its last mV
+ENABLE_STOP = 200e-9
+STALLED_STOP = 250e-9
+# a peak this close to the end of a shortened run with the ring running may still be rising, so such a run fails
+TOO_LATE = 20e-9
+# from its operating point the running ring lifts vring to its peak within 40 ns at tt and 55 ns at ss_cold
+RAIL_STOP = 80e-9
 DISABLE_AT = 5e-9
 DISABLE_READ = 1e-6
 
@@ -22,7 +28,8 @@ DISABLE_READ = 1e-6
 STALL = "estall xvco.vp 0 xvco.vring 0 1\n"
 
 
-def case(corner, name, control, enable=None, stalled=False, stop=ENABLE_STOP):
+def case(corner, name, control, enable=None, stalled=False, stop=None):
+    stop = stop or (STALLED_STOP if stalled else ENABLE_STOP)
     probes = vco.PROBES + ["v(xvco.vclamp)"]
     circuit = lambda level: vco.fixture(corner, level, enable=enable) + (STALL if stalled else "")
     # a stalled ring leaves only the slow supply nodes, which need no 10 ps steps
@@ -35,6 +42,9 @@ def case(corner, name, control, enable=None, stalled=False, stop=ENABLE_STOP):
     print(f"{name}: vring peak {vring[peak]:.4f} V at {time[peak] * 1e9:.1f} ns, vclamp peak "
           f"{vclamp[clamp_peak]:.4f} V at {time[clamp_peak] * 1e9:.1f} ns, final vring {vring[tail].mean():.4f} V, "
           f"vclamp {vclamp[tail].mean():.4f} V, vring - vrep {1e3 * (vring[tail] - vrep[tail]).mean():+.1f} mV")
+    if not stalled and time[peak] > stop - TOO_LATE:
+        raise waveform.WaveformError(f"{name}: vring peaks {(stop - time[peak]) * 1e9:.1f} ns before the end of "
+                                     f"the run, so it may still be rising")
     return float(vring[peak])
 
 

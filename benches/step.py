@@ -3,6 +3,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -58,7 +59,8 @@ def response(time, trace, period, t_step):
 
 
 def run(corner, name, controls):
-    """One run from the operating point at the lowest level, walking up, since rising levels settle fast."""
+    """One run from the operating point at the first level, walking up through the rest, since rising levels
+    settle fast."""
     pwl, t_now, steps = [], 0.0, []
     for control in controls:
         pwl += [f"{t_now + 1e-9:.4e} {control:.5f}", f"{t_now + 1e-9 + SETTLE:.4e} {control:.5f}",
@@ -104,14 +106,19 @@ def main():
         else:
             raise waveform.WaveformError(f"the search staircase does not reach {target / 1e9:.3g} GHz")
 
-    # a second pass moves each level by the local gain that its own step measured
-    for number in range(PASSES):
-        results = run(corner, f"steps{number}", controls)
-        off = [abs(result["freq"] / target - 1) for result, target in zip(results, TARGETS)]
-        if max(off) <= AIM:
-            break
-        controls = [result["control"] + (target - result["freq"]) / result["gain"]
-                    for result, target in zip(results, TARGETS)]
+    # the three levels run side by side, each from its own operating point; a further pass moves a level that
+    # is off its aim by the local gain that its own step measured
+    def settle(index):
+        control = controls[index]
+        for number in range(PASSES):
+            result, = run(corner, f"step{index}_pass{number}", [control])
+            if abs(result["freq"] / TARGETS[index] - 1) <= AIM:
+                break
+            control = result["control"] + (TARGETS[index] - result["freq"]) / result["gain"]
+        return result
+
+    with ThreadPoolExecutor(len(TARGETS)) as pool:
+        results = list(pool.map(settle, range(len(TARGETS))))
 
     margins = []
     for result, target in zip(results, TARGETS):

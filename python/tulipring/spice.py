@@ -248,11 +248,12 @@ def standalone(corner_name, folder):
         f".param vdd33={row['params']['vdd33']}",
     ]) + "\n")
     netlist = folder / "cells.spice"
-    # the drawn core as extracted, like every bench of the sign-off
-    sources = [ROOT / "build" / ("extracted" if cell in DRAWN else "netlist") / f"{cell}.spice" for cell in CELLS]
+    # the drawn core as extracted with its fingers merged, like every bench of the sign-off
+    sources = [ROOT / "build" / "extracted" / f"{cell}_merged.spice" if cell in DRAWN
+               else ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
     missing = [str(path) for path in sources if not path.exists()]
     if missing:
-        raise SimulationError(f"{', '.join(missing)} not built: run make extracted netlists")
+        raise SimulationError(f"{', '.join(missing)} not built: run make merged netlists")
     netlist.write_text("".join(path.read_text() for path in sources))
     (folder / ".spiceinit").write_text("".join(f"osdi {models}/osdi/{name}.osdi\n"
                                                for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
