@@ -34,7 +34,7 @@ on V+ restores the ring swing to the 1.2 V rail, and two inverters drive the 100
 
 ## Results
 
-Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit e260e5f (2026-12-25,
+Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit acebb38 (2026-12-26,
 with an empty HOME), with the drawn core extracted inside the whole VCO. The other blocks are schematics,
 and every row that the specification sets on the schematic is judged on them. The core's own
 configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with zero DRC errors, an LVS match and
@@ -44,38 +44,46 @@ every row of the table below that has a figure was met, and what is open is list
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | tuning_low (GHz) | at most 1.0 | 0.585 | 0.556 | 0.455 | 0.756 | met |
-| tuning_high (GHz) | at least 2.0 | 4.309 | 3.401 | 3.329 | 5.286 | met |
-| gain_ratio | at most 2.5 | 1.263 | 1.185 | 1.188 | 1.236 | met |
+| tuning_high (GHz) | at least 2.0 | 4.312 | 3.401 | 3.329 | 5.290 | met |
+| gain_ratio | at most 2.5 | 1.263 | 1.184 | 1.188 | 1.236 | met |
 | duty_low (%) | at least 45 | 48.60 | 48.32 | 48.92 | 49.18 | met |
 | duty_high (%) | at most 55 | 49.71 | 50.13 | 50.09 | 49.64 | met |
-| pushing (MHz/V) | at most 50 | 1.95 | 3.69 | 3.65 | 1.49 | met |
-| power (mW) | at most 7, tt | 2.20 | | | | met |
+| pushing (MHz/V) | at most 50 | 2.06 | 4.12 | 3.45 | 1.53 | met |
+| power (mW) | at most 7, tt | 2.21 | | | | met |
 | control_current (nA) | at most 100, ff_hot | | | | 0.0039 | met |
 | loop_phase_margin (deg) | at least 50 | 61.38 | 63.93 | 65.06 | 59.23 | met |
 | clamp_phase_margin (deg) | at least 50 | 63.44 | 62.92 | 66.31 | 61.06 | met |
 | step_phase_margin (deg, own row) | at least 50 | | 71.51 | | 72.77 | met |
-| start_time (ns) | at most 200 | 70.5 | 121.8 | 91.6 | 44.7 | met |
+| start_time (ns) | at most 200 | 70.0 | 123.0 | 91.6 | 44.7 | met |
 | start_all_states | 0, tt | 0 | | | | met |
 | bias_start (ns) | at most 100 | 8.3 | 57.1 | 58.2 | 7.7 | met |
 | clamp (V) | at most 1.32 | 1.233 | 1.212 | 1.240 | 1.261 | met |
-| duty_low_mismatch (%) | at least 45 | 47.83 (worst of 6) | | | | met |
-| duty_high_mismatch (%) | at most 55 | 50.04 (worst of 6) | | | | met |
-| pushing_mismatch (MHz/V) | at most 50 | 5.75 (worst of 6) | | | | met |
+| duty_low_mismatch (%) | at least 45 | 47.69 (worst of 6) | | | | met |
+| duty_high_mismatch (%) | at most 55 | 49.90 (worst of 6) | | | | met |
+| pushing_mismatch (MHz/V) | at most 50 | 6.35 (worst of 6) | | | | met |
 | clamp_mismatch (V) | at most 1.32 | 1.276 (worst of 6) | | | | met |
 | clamp_mismatch_ff_hot (V, own row) | at most 1.32 | | | | 1.301 (worst of 6) | met |
 | model_agreement (%) | at most 3 | | | | | pending, no model yet |
 | supply_spur (dBc, stretch) | at most −40 | | | | | pending, no model yet |
-| period_jitter (fs, stretch estimate) | at most 300 | 1293 | 648 | 966 | 1663 | unmet |
+| period_jitter (fs, stretch estimate) | at most 300 | 1480 | 678 | 958 | 1645 | unmet |
 
-Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.28 mV per
-volt of vdd33 at tt. The control-input figure includes the 1 TOhm shunt that every run puts on each node
-(about 1.3 pA at 1.3 V). The period jitter estimate carries the regulator's noise on vring, which the
+Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.30 mV per
+volt of vdd33 at tt. push now takes each vdd33 level from its own operating point, where it stepped vdd33
+within one run before, and reads 2.06 to 4.12 MHz/V where that read 1.49 to 3.69 (commit e260e5f). The
+two differ by under 0.5 MHz/V, which is under 50 kHz in a frequency step of about 0.4 MHz between the two
+levels, and we did not trace that difference further. The finger merge (see Layout) gives each
+merged core instance one mismatch draw, so the samples differ from those of commit e260e5f.
+
+The control-input figure includes the 1 TOhm shunt that every run puts on each node (about 1.3 pA at
+1.3 V). The period jitter estimate carries the regulator's noise on vring, which the
 delay cell's output sees. The larger bias core of commit eb59161 halved the spread of the clamp level over
 mismatch, and it costs some bias start time at ss_cold and ss_hot (43 and 37 ns before).
 
 The schematic core has no estimated wire loads any more, because LVS refuses ideal capacitors, so it is
 faster than a schematic with its wire loads would be. With it in place of the drawn core (`signoff sim
-signoff/tulip_ring.toml tune push --schematic` on commit e260e5f), the rows of the core give:
+signoff/tulip_ring.toml tune push --schematic` on commit e260e5f), the rows of the core give the figures
+below. Both sides of this table are from commit e260e5f (the extracted side from its CI run), where push
+still stepped vdd33 within one run, so the pushing figures differ from those above.
 
 | row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -108,22 +116,24 @@ table above were taken before that change.
 
 ## Use
 
-The main job is the tuning curve of the whole VCO, with the drawn core extracted, at the typical corner. It
-prints every step of its two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock
-frequency, duty cycle, power) and the figures that the limits name:
+The main job is the whole sign-off: it builds the netlists, draws and extracts the core, and runs
+`signoff run` on both configurations in `signoff/` side by side, then prints each one's report. Its last
+line for each configuration is the verdict:
 
-    make tune
+    make signoff
 
-The tests (the frequency extractor, the loop-gain measurement, the schematics against their device lists,
-and our own measurement of two of the kit's layout rules on small drawn cases) run with:
+The tests (the frequency extractor, the loop-gain measurement, the finger merge, the schematics against
+their device lists, and our own measurement of two of the kit's layout rules on small drawn cases) run
+with:
 
     make test
 
 `make test` then measures the same two rules (LU.b and the wide-metal spacing) on the drawn core. Both
 commands do their own set-up on a fresh machine: a virtual environment under `build/venv` with the pinned
 packages of `requirements.txt`, the netlists from the schematics and the core's GDS from its Magic script.
-`make signoff` runs the whole sign-off of the VCO, and `.ci/run` does what CI does: the tests, the main job,
-a whole `signoff run` of every configuration in `signoff/`, and the list of open items. `make crossings`,
+`make tune` gives the tuning curve of the whole VCO at the typical corner alone, with every step of its
+two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock frequency, duty cycle, power).
+`.ci/run` does what CI does: the tests, the main job and the list of open items. `make crossings`,
 `make dip`, `make powerup`, `make rest` and `make ring-sweep` are kept outside CI, and their results are in
 `doc/runs.rst`.
 
@@ -157,6 +167,15 @@ signoff/tulip_core.toml core --schematic` on commit 3ab396d):
 | ss_hot | 4.684 | 3.250 | 31 % |
 | ff_hot | 7.108 | 5.132 | 28 % |
 
+Magic writes each finger of a drawn transistor as a device of its own, 117 in all, and every Newton
+iteration evaluates each one. The whole VCO's benches simulate that extraction with the fingers that share
+their nodes, size and junction areas merged into one instance with `m` (`layout/merge_fingers.py`, 44
+instances), and signoff holds the merged netlist to the schematic and to Magic's wiring capacitance.
+push's 160 ns refining run at tt (commit d7f2b97) gave 1.39002 and 1.52631 GHz in 77 s with Magic's
+netlist, and 1.39002 and 1.52628 GHz in 58 s with the merged one. In a mismatch sample the fingers of one
+merged instance share a draw of w and l, as the fingers of one schematic device do, while the threshold
+and mobility spread scales with the whole device's area either way.
+
 ## Files
 
 | folder | contents |
@@ -175,10 +194,10 @@ signoff/tulip_core.toml core --schematic` on commit 3ab396d):
 | bench | what it runs | figures |
 |---|---|---|
 | tune | whole VCO, vctrl down a coarse staircase (1.3 to 0.4 V), then up a 20 mV staircase across the band from its own operating point | f_low_ghz, f_high_ghz, kvco_ratio, duty_min_pct, duty_max_pct |
-| push | whole VCO at the settled vctrl for 1.5 GHz, vdd33 stepped by ±0.1 V inside one transient | static_mhz_per_v, power_mw, and dvring/dvdd33 |
+| push | whole VCO at the settled vctrl for 1.5 GHz, one run at each of vdd33 and vdd33 ± 0.1 V (within 3.0 to 3.6 V), each from its own operating point | static_mhz_per_v, power_mw, and dvring/dvdd33 |
 | leak | whole VCO, vctrl swept 0 to 1.3 V, enabled and disabled | i_ctrl_na |
 | loop | regulator broken at vrep (0.4, 0.6, 0.85, 1.2 V), both loops broken at vg (1.15 to 1.3 V), clamp broken at its vring sense (1.3 and 3.3 V), by double injection | pm_deg, clamp_pm_deg |
-| step | a 10 mV vctrl step with the ring running at 1.0, 1.5 and 2.0 GHz | pm_deg (from the overshoot), overshoot_pct, settle_ns |
+| step | a 10 mV vctrl step with the ring running at 1.0, 1.5 and 2.0 GHz, three runs side by side, each from its own operating point | pm_deg (from the overshoot), overshoot_pct, settle_ns |
 | start | cold start from en, quick re-enable after running at 1.25 V, release from ring states 1 and 2, at the 1.0 GHz point and at 1.3 V | t_osc_ns, and the times along the start chain |
 | states | whole VCO released from the eight ring states and from its operating point, at 0.8 and 1.3 V (tt) | stuck |
 | bias | en through the level shifter into tulip_bias, loaded by the error amplifier, from the zero-current state and from a forced dead state | t_start_ns, t_dead_ns, vclamp_v and its settling |
@@ -197,24 +216,28 @@ circuit, and a run whose operating point falls back to a transient one fails.
 
 ## Bench run times
 
-Time of each bench job in the clean-clone `.ci/run` of commit e260e5f, from the first to the last file
-that the job wrote. Every job is one Python process running one ngspice at a time, and the machine was
-loaded with eight or more such jobs throughout, so these are close to CPU minutes.
+Time of each bench job in the clean-clone `.ci/run` of commit acebb38, from the first to the last file
+that the job wrote, in minutes. Every job is one Python process that runs one ngspice at a time, except
+step, which runs its three levels side by side. The machine ran eight or more such jobs throughout, so
+these are close to CPU minutes.
 
 | bench | tt | ss_cold | ss_hot | ff_hot | mismatch samples |
 |---|---|---|---|---|---|
-| tune | 7.98 | 6.75 | 5.51 | 8.29 | 35.9 (6 at tt) |
-| push | 10.84 | 10.24 | 8.83 | 11.96 | 49.8 (6 at tt) |
-| start | 14.24 | 12.27 | 10.66 | 16.91 | |
-| states | 11.93 | | | | |
-| step | | 7.12 | | 9.87 | |
-| clamp | 5.50 | 3.86 | 3.44 | 6.60 | 67.8 (6 at tt, 6 at ff_hot) |
-| jitter | 4.29 | 4.74 | 3.51 | 5.06 | |
-| loop | 0.97 | 1.09 | 1.02 | 0.95 | 3.2 (the planted fault, four corners) |
-| leak | | | | 0.10 | |
-| core (drawn core alone) | 2.59 | 2.51 | 2.53 | 2.56 | |
+| tune | 5.23 | 4.71 | 3.57 | 5.13 | 25.6 (6 at tt) |
+| push | 5.49 | 4.68 | 3.76 | 5.76 | 26.5 (6 at tt) |
+| start | 9.80 | 8.39 | 7.20 | 11.66 | |
+| states | 8.13 | | | | |
+| step | | 2.63 | | 3.89 | |
+| clamp | 2.71 | 1.95 | 1.74 | 3.48 | 38.5 (6 at tt, 6 at ff_hot) |
+| jitter | 3.16 | 3.50 | 2.70 | 3.86 | |
+| loop | 0.65 | 0.64 | 0.64 | 0.67 | 0.65 (the planted fault, four corners side by side) |
+| bias | 0.65 | 0.65 | 0.63 | 0.60 | |
+| leak | | | | 0.08 | |
+| core (drawn core alone) | 2.34 | 2.17 | 2.18 | 2.31 | |
 
-The whole run took 50.5 minutes on 8 cores (352 CPU-minutes of user time), over the 30 minutes that CI
-aims at. The clamp bench's stalled cases now take 100 ps steps, which cut its run at tt from 6.1 to
-4.1 minutes (run alone), but running both configurations at once did not shorten the whole. The step bench, whose three
-passes run in series, was the last job to finish. No single job comes near 20 minutes.
+The whole run took 29.2 minutes on 8 cores, against 50.5 minutes for commit e260e5f. The merged core
+fingers took about a quarter off every whole-VCO run. push runs two or three settled levels of 120 ns in
+place of a 650 ns staircase, and reuses the nominal level where it is also the low or the high one. The
+clamp bench's running cases stop at 200 and 80 ns, and fail when their peak is within 20 ns of the end.
+The step bench reruns only the levels that are off their aim. `make tune` is no longer run beside the
+sign-off, whose tune bench runs the same curve.
