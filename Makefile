@@ -67,7 +67,7 @@ clean:
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: extracted merged powerup ring-sweep crossings dip rest
+.PHONY: extracted merged powerup ring-sweep crossings dip rest plots
 extracted: build/extracted/tulip_core.spice
 
 build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
@@ -97,3 +97,8 @@ ring-sweep: venv netlists merged
 
 rest: venv netlists merged
 	$(PYTHON) benches/extra/rest.py
+
+# the datasheet's plots from a whole sign-off run in build/signoff, made on commit COMMIT
+plots: venv
+	@test -n "$(COMMIT)" || { echo "make plots COMMIT=<the commit of the run in build/signoff>"; exit 1; }
+	$(PYTHON) doc/plots.py build/signoff/tulip_ring doc $(COMMIT)

@@ -38,10 +38,11 @@ def case(corner, name, control, enable=None, stalled=False, stop=None):
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     time, vring, vrep, vclamp = data["time"], data["v(xvco.vring)"], data["v(xvco.vrep)"], data["v(xvco.vclamp)"]
     peak, clamp_peak = int(np.argmax(vring)), int(np.argmax(vclamp))
-    tail = time >= time[-1] - 20e-9
+    tail = (time[-1] - 20e-9, time[-1])
+    final, final_clamp = (waveform.time_average(time, trace, *tail) for trace in (vring, vclamp))
     print(f"{name}: vring peak {vring[peak]:.4f} V at {time[peak] * 1e9:.1f} ns, vclamp peak "
-          f"{vclamp[clamp_peak]:.4f} V at {time[clamp_peak] * 1e9:.1f} ns, final vring {vring[tail].mean():.4f} V, "
-          f"vclamp {vclamp[tail].mean():.4f} V, vring - vrep {1e3 * (vring[tail] - vrep[tail]).mean():+.1f} mV")
+          f"{vclamp[clamp_peak]:.4f} V at {time[clamp_peak] * 1e9:.1f} ns, final vring {final:.4f} V, "
+          f"vclamp {final_clamp:.4f} V, vring - vrep {1e3 * waveform.time_average(time, vring - vrep, *tail):+.1f} mV")
     if not stalled and time[peak] > stop - TOO_LATE:
         raise waveform.WaveformError(f"{name}: vring peaks {(stop - time[peak]) * 1e9:.1f} ns before the end of "
                                      f"the run, so it may still be rising")

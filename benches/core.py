@@ -58,8 +58,7 @@ def simulate(corner, name, drive, stop):
 
 
 def measure(data, start, end):
-    inside = (data["time"] >= start) & (data["time"] <= end)
-    vring = float(np.mean(data["v(vring)"][inside]))
+    vring = waveform.time_average(data["time"], data["v(vring)"], start, end)
     tone = waveform.measure_tone(data["time"], data["v(xcore.vm)"], vring / 2, start, end)
     return vring, tone
 
@@ -92,9 +91,10 @@ def main():
     if tone.status != "running":
         raise waveform.WaveformError(f"the ring is stopped at vring {vring:.4f} V")
 
-    tail = data["time"] >= SETTLE - 2 * WINDOW
+    tail = (SETTLE - 2 * WINDOW, data["time"][-1])
     print(f"measured at vg {drive:.4f} V with vring {vring:.4f} V (target {TARGET:.2f} V), "
-          f"vrep {float(np.mean(data['v(vrep)'][tail])):.4f} V, vsink {float(np.mean(data['v(vsink)'][tail])):.4f} V")
+          f"vrep {waveform.time_average(data['time'], data['v(vrep)'], *tail):.4f} V, "
+          f"vsink {waveform.time_average(data['time'], data['v(vsink)'], *tail):.4f} V")
     print(f"f_high_ghz = {tone.freq_hz / 1e9:.4f}")
 
 

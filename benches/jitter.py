@@ -27,7 +27,7 @@ def main():
     data = waveform.read_wrdata(corner.folder / "edges.txt")
     time, node = data["time"], data["v(xvco.xcore.vm)"]
     late = time >= EDGES_STOP - 20e-9
-    vring = float(data["v(xvco.vring)"][late].mean())
+    vring = waveform.time_average(time, data["v(xvco.vring)"], EDGES_STOP - 20e-9, time[-1])
     tone = waveform.measure_tone(time, node, vring / 2, EDGES_STOP - 20e-9, EDGES_STOP, full_swing=vring)
     vco.on_target("edge rate", tone.freq_hz, TARGET)
     slope = np.gradient(node, time)

@@ -9,7 +9,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-import numpy as np
 
 from tulipring import spice, vco, waveform
 
@@ -31,13 +30,13 @@ def level(corner, name, control, vdd33):
     spice.run(corner, name, body, f"push vdd33 {vdd33:.2f} V", seeds=vco.seeds(corner, f"{control:.5f}", circuit))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     time = data["time"]
-    inside = time >= STOP - WINDOW
-    vring = float(np.mean(data["v(xvco.vring)"][inside]))
-    tone = waveform.measure_tone(time, data["v(xvco.xcore.vm)"], vring / 2, STOP - WINDOW, STOP, full_swing=vring)
+    start, end = time[-1] - WINDOW, time[-1]
+    vring = waveform.time_average(time, data["v(xvco.vring)"], start, end)
+    tone = waveform.measure_tone(time, data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
     if tone.status != "running":
         raise waveform.WaveformError(f"the ring is stopped at vdd33 = {vdd33:.2f} V")
-    power = -float(np.mean(data["i(vsupply33)"][inside])) * vdd33 \
-        - float(np.mean(data["i(vsupply)"][inside])) * corner.vdd
+    power = -waveform.time_average(time, data["i(vsupply33)"], start, end) * vdd33 \
+        - waveform.time_average(time, data["i(vsupply)"], start, end) * corner.vdd
     print(f"vdd33 {vdd33:.2f} V: vring {vring:.5f} V, f {tone.freq_hz / 1e9:.5f} GHz, power {power * 1e3:.3f} mW "
           f"(last {WINDOW * 1e9:.0f} ns of a {STOP * 1e9:.0f} ns run)")
     return vring, tone.freq_hz, power

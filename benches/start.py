@@ -20,6 +20,8 @@ FORCE_TOLERANCE = 0.05
 FORCE_HIGH = 1.15
 REENABLE_OFF = (2e-9, 100e-9)
 LOW_TARGET = 1.0e9
+# the settled levels along the start chain are read over the last FINAL of a run
+FINAL = 20e-9
 
 # Table 1 of the differential-amplifier ring: state 1 is V+ V- Vo = H H L, state 2 is L L H
 STATES = {"state1": dict(vp=1, vm=1, vo=0), "state2": dict(vp=0, vm=0, vo=1)}
@@ -49,12 +51,12 @@ def chain(data, corner, t_en):
 
     def first_above(name, fraction):
         trace = data[name]
-        final = float(np.mean(trace[-200:]))
+        final = waveform.time_average(time, trace, time[-1] - FINAL, time[-1])
         above = np.flatnonzero((time > t_en) & (trace >= fraction * final))
         return (time[above[0]] - t_en) * 1e9 if above.size else float("nan")
 
     vring = data["v(xvco.vring)"]
-    final = float(np.mean(vring[-200:]))
+    final = waveform.time_average(time, vring, time[-1] - FINAL, time[-1])
     outside = np.flatnonzero(np.abs(vring - final) > 0.02 * final)
     settled = (time[outside[-1]] - t_en) * 1e9 if outside.size else 0.0
     edges = waveform.crossings(time, data["v(xvco.xcore.vm)"], final / 2, "rise")

@@ -36,8 +36,7 @@ def release(corner, name, control, state):
             if abs(level - bit * high) > FORCE_TOLERANCE:
                 raise waveform.WaveformError(f"{name}: ring node at {level:.3f} V at release, "
                                              f"not at its forced level {bit * high:.3f} V")
-    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    vring = float(data["v(xvco.vring)"][inside].mean())
+    vring = waveform.time_average(time, data["v(xvco.vring)"], WINDOW[0], min(WINDOW[1], time[-1]))
     ring = waveform.measure_tone(time, data["v(xvco.xcore.vm)"], vring / 2, *WINDOW)
     clock = waveform.measure_tone(time, data["v(clk)"], corner.vdd / 2, *WINDOW)
     note = f"ring {ring.status} {ring.freq_hz / 1e9:.3f} GHz, clk {clock.status} {clock.freq_hz / 1e9:.3f} GHz"

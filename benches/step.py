@@ -77,7 +77,7 @@ def run(corner, name, controls):
 
     results = []
     for control, t_step in zip(controls, steps):
-        level = float(vring[(time >= t_step - WINDOW) & (time < t_step)].mean())
+        level = waveform.time_average(time, vring, t_step - WINDOW, t_step)
         before = waveform.measure_tone(time, node, level / 2, t_step - WINDOW, t_step, full_swing=level)
         after = waveform.measure_tone(time, node, level / 2, t_step + WATCH - WINDOW, t_step + WATCH,
                                       full_swing=level)

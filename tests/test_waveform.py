@@ -15,6 +15,7 @@ from tulipring.waveform import (  # noqa: E402
     low_end,
     measure_tone,
     read_wrdata,
+    time_average,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -217,3 +218,53 @@ def test_duty_extremes():
 def test_duty_extremes_none_in_band():
     with pytest.raises(WaveformError, match="no point"):
         duty_extremes([0.5e9, 2.5e9], [0.5, 0.5])
+
+
+# time-weighted mean
+
+
+def pulse_train(dense_high):
+    """A 1 ns pulse train, 10 ps edges and 0.25 mean, with 40 extra samples in each high or each low part."""
+    corners, extra = [], []
+    for period in range(10):
+        corners += [period, period + 0.01, period + 0.25, period + 0.26]
+        extra += list(np.linspace(period + 0.01, period + 0.25, 42)[1:-1] if dense_high
+                      else np.linspace(period + 0.26, period + 1, 42)[1:-1])
+    corners = np.array(corners + [10.0])
+    levels = np.tile([0.0, 1.0, 1.0, 0.0], 10).tolist() + [0.0]
+    t = np.sort(np.concatenate((corners, extra)))
+    return t * 1e-9, np.interp(t, corners, levels)
+
+
+@pytest.mark.parametrize("dense_high", [True, False])
+def test_time_average_ignores_sample_density(dense_high):
+    t, v = pulse_train(dense_high)
+    assert time_average(t, v, 0.0, 10e-9) == pytest.approx(0.25, rel=1e-9)
+    plain = float(np.mean(v))
+    assert (plain > 0.7) if dense_high else (plain < 0.05)
+
+
+def test_time_average_ramp_and_window_ends():
+    t = np.array([0.0, 1.0, 4.0, 10.0])
+    # v = 2 t, so the mean over [2, 6] is 8, with both ends between samples
+    assert time_average(t, 2 * t, 2.0, 6.0) == pytest.approx(8.0)
+
+
+def test_time_average_window_outside_data():
+    t = np.linspace(0, 1e-9, 11)
+    # an overhang of under one step is rounding, and the window ends at the data's end
+    assert time_average(t, t, 0.5e-9, 1.05e-9) == pytest.approx(0.75e-9)
+    with pytest.raises(TruncatedError):
+        time_average(t, t, 0.5e-9, 1.15e-9)
+    with pytest.raises(TruncatedError):
+        time_average(t, t, -0.15e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        time_average(t, t, 0.8e-9, 0.2e-9)
+
+
+def test_time_average_garbled():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.ones(11)
+    v[3] = np.nan
+    with pytest.raises(WaveformError):
+        time_average(t, v, 0.0, 1e-9)

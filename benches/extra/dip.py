@@ -48,8 +48,7 @@ def run_corner(corner_name):
     time = data["time"]
 
     # ring and clock before the dip and at the end of the run
-    before = (time >= BEFORE_WINDOW[0]) & (time <= BEFORE_WINDOW[1])
-    vring = float(np.mean(data["v(xvco.vring)"][before]))
+    vring = waveform.time_average(time, data["v(xvco.vring)"], *BEFORE_WINDOW)
     traces = {"ring": (data["v(xvco.xcore.vm)"], vring / 2, vring), "clk": (data["v(clk)"], corner.vdd / 2, corner.vdd)}
     passed, worst_recovery = True, 0.0
     for label, (trace, level, swing) in traces.items():
@@ -68,7 +67,7 @@ def run_corner(corner_name):
               f"({100 * error:+.2f} %), recovered {recovered} after vdd33 returns: {'pass' if ok else 'FAIL'}")
     low = (time >= t_low) & (time <= t_low + DIP_LENGTH)
     print(f"{corner_name}: vdd33 {np.min(data['v(vdd33)'][low]):.3f} V in the dip, vsink "
-          f"{np.min(data['v(xvco.vsink)'][low]):.3f} V at its lowest, {np.mean(data['v(xvco.vsink)'][time >= stop - AFTER_WINDOW]):.3f} V at the end")
+          f"{np.min(data['v(xvco.vsink)'][low]):.3f} V at its lowest, {waveform.time_average(time, data['v(xvco.vsink)'], stop - AFTER_WINDOW, time[-1]):.3f} V at the end")
     return passed, worst_recovery
 
 

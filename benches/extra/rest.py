@@ -28,7 +28,7 @@ def main(corners):
         spice.run(corner, "rest", body, "ring from rest", seeds=vco.seeds(corner, f"{control:.5f}"))
         data = waveform.read_wrdata(corner.folder / "rest.txt")
         time, node = data["time"], data[f"v({vco.RING[2]})"]
-        vring = float(np.mean(data["v(xvco.vring)"][time >= STOP - WINDOW]))
+        vring = waveform.time_average(time, data["v(xvco.vring)"], STOP - WINDOW, time[-1])
         tone = waveform.measure_tone(time, node, vring / 2, STOP - WINDOW, STOP, full_swing=vring)
 
         # first time the ring node swings across half of vring

@@ -51,8 +51,7 @@ wrdata {name}.txt v(xcore.vo) v(vp) v(xcore.vm) i(vring)
             data = waveform.read_wrdata(corner.folder / f"{name}.txt")
             level = supply / 2
             tone = waveform.measure_tone(data["time"], data["v(xcore.vm)"], level, *WINDOW)
-            inside = data["time"] >= WINDOW[0]
-            current = -float(np.mean(data["i(vring)"][inside])) * 1e3
+            current = -waveform.time_average(data["time"], data["i(vring)"], WINDOW[0], data["time"][-1]) * 1e3
             if tone.status != "running":
                 print(f"  {supply:.2f} stopped {current:.3f}")
                 continue

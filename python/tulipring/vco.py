@@ -1,7 +1,5 @@
 """The whole VCO in its testbench: rails, enable, control input and clock load."""
 
-import numpy as np
-
 from . import spice, waveform
 
 RING = ("xvco.xcore.vo", "xvco.vp", "xvco.xcore.vm")
@@ -67,15 +65,15 @@ def staircase(corner, name, levels, first, hold, window, lead=True):
                                      f"(vsink {data['v(xvco.vsink)'][0]:.3f} V)")
     points = []
     for level, (start, end) in zip(levels, spice.windows(len(levels), first, hold, window)):
-        inside = (data["time"] >= start) & (data["time"] <= end)
-        vring = float(np.mean(data["v(xvco.vring)"][inside]))
-        vrep = float(np.mean(data["v(xvco.vrep)"][inside]))
+        time = data["time"]
+        vring = waveform.time_average(time, data["v(xvco.vring)"], start, end)
+        vrep = waveform.time_average(time, data["v(xvco.vrep)"], start, end)
         ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end,
                                      full_swing=vring)
         clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end,
                                       full_swing=corner.vdd)
-        power = -float(np.mean(data["i(vsupply33)"][inside])) * corner.vdd33 \
-            - float(np.mean(data["i(vsupply)"][inside])) * corner.vdd
+        power = -waveform.time_average(time, data["i(vsupply33)"], start, end) * corner.vdd33 \
+            - waveform.time_average(time, data["i(vsupply)"], start, end) * corner.vdd
         points.append(dict(vctrl=level, vring=vring, vrep=vrep, ring=ring, clock=clock, power=power))
     return points[skipped:]
 

@@ -155,6 +155,25 @@ def measure_tone(t, v, level, t_start, t_stop, min_cycles=3, full_swing=None, mi
     return Tone("running", float(freq), duty, cycles, float(swings.mean()))
 
 
+def time_average(t, v, t_start, t_stop):
+    """Mean of v over [t_start, t_stop], weighted by time.
+
+    ngspice takes short steps at every edge, so a plain mean of the samples weighs the edges' currents and
+    ripple far beyond their share of the time.
+    """
+    t, v = _trace(t, v)
+    if not t_start < t_stop:
+        raise ValueError(f"window start {t_start:.4g} s is not before its end {t_stop:.4g} s")
+    # as in measure_tone, a window may overhang the data by one sample step, which rounding of its ends gives
+    if t_start < t[0] - (t[1] - t[0]) or t_stop > t[-1] + (t[-1] - t[-2]):
+        raise TruncatedError(f"window {t_start:.4g} to {t_stop:.4g} s is outside the data, {t[0]:.4g} to {t[-1]:.4g} s")
+    t_start, t_stop = max(t_start, t[0]), min(t_stop, t[-1])
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (t_stop - t_start))
+
+
 def _curve(*arrays):
     arrays = [np.asarray(array, dtype=float) for array in arrays]
     if any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the folder of a whole signoff run of tulip_ring.
+
+    plots.py build/signoff/tulip_ring doc/ COMMIT
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from tulipring import waveform  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+STYLE = {"tt": "k-", "ss_cold": "b-", "ss_hot": "r-", "ff_hot": "g-"}
+SIZE = (6.0, 3.6)
+DPI = 100
+
+
+def tuning_points(log):
+    """{staircase: [(vctrl, clock GHz)]} of every running level that tune printed."""
+    points, staircase = {}, None
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if words and words[0].endswith(":") and "vctrl_v" in words:
+            staircase = words[0][:-1]
+        elif staircase and len(words) == 8 and re.fullmatch(r"\d\.\d{3}", words[0]) and words[6] != "stopped":
+            points.setdefault(staircase, []).append((float(words[0]), float(words[5])))
+    if sorted(points) != ["coarse", "fine"]:
+        raise SystemExit(f"plots: {log} lacks a running coarse or fine staircase")
+    return {name: sorted(found) for name, found in points.items()}
+
+
+def tuning(run, out, commit):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        points = tuning_points(run / "spec" / "tune" / corner / "command.log")
+        fine, coarse = points["fine"], points["coarse"]
+        axes.plot([p[0] for p in fine], [p[1] for p in fine], STYLE[corner], marker=".", label=corner)
+        axes.plot([p[0] for p in coarse], [p[1] for p in coarse], STYLE[corner][0] + ":", marker="o",
+                  fillstyle="none", markersize=4)
+    axes.axhspan(1.0, 2.0, color="0.9")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("clk (GHz)")
+    axes.set_title(f"Tuning, whole VCO with the extracted core (CI run of {commit})\n"
+                   "settled 20 mV steps up (solid) and the coarse staircase down (dotted)", fontsize=9)
+    axes.grid(True, color="0.8")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "tuning.png", dpi=DPI)
+
+
+def start(run, out, commit):
+    folder = run / "spec" / "start" / "tt"
+    cold = sorted(path for path in folder.glob("cold_*.txt") if path.stem != "cold_1300")
+    if len(cold) != 1:
+        raise SystemExit(f"plots: expected one cold start at the 1.0 GHz point in {folder}, found {len(cold)}")
+    data = waveform.read_wrdata(cold[0])
+    time = data["time"] * 1e9
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(time, data["v(clk)"], color="0.6", linewidth=0.5, label="clk")
+    axes.plot(time, data["v(xvco.en33)"] / 3.3 * 1.2, "b-", label="en33 (scaled to 1.2 V)")
+    axes.plot(time, data["v(xvco.vring)"], "r-", label="vring")
+    axes.plot(time, data["v(xvco.vsink)"], "g-", label="vsink")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.set_title(f"Start from enable at the 1.0 GHz point, tt (CI run of {commit})", fontsize=9)
+    axes.grid(True, color="0.8")
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out / "start.png", dpi=DPI)
+
+
+def main():
+    run, out, commit = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    tuning(run, out, commit)
+    start(run, out, commit)
+
+
+if __name__ == "__main__":
+    main()
