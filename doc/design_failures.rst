@@ -274,3 +274,12 @@ overshot at enable and vclamp peaked 29 to 33 mV high just as vring peaked, so t
 A shorter PTAT leg (vclamp 10 mV lower) met 1.30 V in every sample, but put vclamp at 1.194 V at ss_cold,
 below the loop bench's 1.20 V point, where the regulator loop then has no crossover. The leg is at
 29.0 um, which keeps vclamp at 1.203 V at ss_cold.
+
+Power read from the mean of the samples
+---------------------------------------
+Up to commit acebb38 the benches took vring, vrep and the supply currents as the plain mean of the samples
+in a window. ngspice steps densely at every edge, where the vdd current peaks, so that mean weighed the
+edges far beyond their share of the time: at 1.5 GHz at tt the vdd current read 8.5 % high, and the
+power 2.205 mW where the time-weighted mean gives 2.173 mW (the push bench at tt on commit acebb38 and on
+the next commit). A change of reltol moved the reading by 0.9 %, which is how it showed. Every bench now
+averages over time (``waveform.time_average``). In the same run vring moved by 16 uV.
