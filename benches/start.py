@@ -12,8 +12,10 @@ from tulipring import spice, vco, waveform
 
 EDGE = 100e-12
 EN_RISE = 2e-9
-COLD_STOP = 260e-9
-STATE_STOP = 80e-9
+# the slowest start seen is 123 ns (ss_cold) from enable and 29 ns from a forced state, and each run goes
+# on long enough after it to show the clock steady
+COLD_STOP = 220e-9
+STATE_STOP = 60e-9
 REENABLE_FROM = 1.25
 FORCE_TOLERANCE = 0.05
 # below the lowest clamp level, so that a forced node never feeds the ring supply

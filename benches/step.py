@@ -93,7 +93,7 @@ def run(corner, name, controls):
 
 def main():
     corner = spice.Corner()
-    points = vco.staircase(corner, "search", vco.SEARCH, 30e-9, 20e-9, 8e-9)
+    points = vco.staircase(corner, "search", vco.SEARCH, 30e-9, 20e-9, 8e-9, lead=False)
     vco.report(points, "search")
     controls = []
     for target in TARGETS:

@@ -98,23 +98,27 @@ def report(points, label):
               f" {clock.freq_hz / 1e9:.4f} {duty} {1e3 * point['power']:.3f}")
 
 
-SEARCH = [1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5]
-# the refining run settles at the estimate, then steps up by REFINE_STEP for the local gain
-REFINE_HOLD = (100e-9, 60e-9)
+# a search starts from its own operating point at 1.1 V (above 2.0 GHz at every corner), or at 1.0 V for
+# targets up to 1.5 GHz, because the ring's levels near the clamp cost three times as much simulation as
+# those in the band
+SEARCH = [1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5]
+# the refining run settles at the estimate, then steps up by REFINE_STEP for the local gain; 80 ns from the
+# operating point leaves vring about 0.3 mV short at tt, 0.15 % of the frequency
+REFINE_HOLD = (80e-9, 40e-9)
 REFINE_STEP = 0.02
 REFINE_RUNS = 2
 # a figure taken further than this from its target frequency fails the bench
 OFF_TARGET = 0.02
 
 
-def find_control(corner, target_hz, name="search"):
+def find_control(corner, target_hz, name="search", top=1.0):
     """vctrl for a ring frequency, with the control gain there (Hz/V).
 
-    A short staircase down from 1.3 V brackets the target. It is not settled, because vring falls only as
+    A short staircase down from `top` brackets the target. It is not settled, because vring falls only as
     fast as the ring and the sink empty the decap. So a second run starts from its operating point at the
     estimate, settles, and steps up by 20 mV, which gives the frequency there and the local gain.
     """
-    points = staircase(corner, name, SEARCH, 30e-9, 20e-9, 8e-9)
+    points = staircase(corner, name, [level for level in SEARCH if level <= top], 30e-9, 20e-9, 8e-9, lead=False)
     report(points, name)
     control = None
     for upper, lower in zip(points, points[1:]):
@@ -123,7 +127,8 @@ def find_control(corner, target_hz, name="search"):
             control = lower["vctrl"] + (target_hz - f_lower) * (upper["vctrl"] - lower["vctrl"]) / (f_upper - f_lower)
             break
     if control is None:
-        raise waveform.WaveformError(f"the search staircase does not reach {target_hz / 1e9:.3g} GHz")
+        raise waveform.WaveformError(f"the search staircase down from {top:.2f} V does not reach "
+                                     f"{target_hz / 1e9:.3g} GHz")
 
     for number in range(REFINE_RUNS):
         levels = [round(control, 5), round(control + REFINE_STEP, 5)]
