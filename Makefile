@@ -14,7 +14,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists schematics test tune signoff clean
+.PHONY: all venv netlists test tune signoff clean
 .DELETE_ON_ERROR:
 
 all: venv netlists
@@ -28,11 +28,6 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 netlists: $(NETLISTS)
-
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/src/%.cir xschem/place.py | venv
-	$(PYTHON) xschem/place.py $< $@
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(XSCHEM_HOME)/.xschem build/netlist

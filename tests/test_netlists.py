@@ -1,83 +1,122 @@
-"""The committed schematics are the device lists typed out, and xschem netlists them back unchanged."""
+"""Each leaf cell's schematic netlists to exactly the circuit stored in tests/cases."""
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "xschem"))
-
-import place  # noqa: E402
+CASES = ROOT / "tests" / "cases"
 
 CELLS = ["tulip_core", "tulip_error_amp", "tulip_bias", "tulip_level_shift", "tulip_shaper", "tulip_buffer"]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil", "cap_cmim",
           "pnpMPA", "npn13G2"}
 
 
-def devices(text):
-    """(ports, {instance: (nodes and model, params)}) of a one-subcircuit SPICE text."""
-    ports, found = None, {}
-    for line in text.splitlines():
-        line = line.split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
+class Unparsed(Exception):
+    pass
+
+
+def parse(text, source):
+    """Ports, pin directions and {instance: (nodes, model or value, params)} of one xschem subcircuit."""
+    ports, directions, instances = None, None, {}
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if words[0] == ".subckt":
+        if not words or (words[0].startswith("*") and words[0] != "*.PININFO"):
+            continue
+        if words[0] == ".subckt" and ports is None:
             ports = words[2:]
-        elif not words[0].startswith("."):
-            plain = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            params.pop("m", None)
-            found[words[0]] = (tuple(plain), params)
-    return ports, found
+        elif words[0] == "*.PININFO" and directions is None:
+            directions = words[1:]
+        elif words[0] == ".ends":
+            continue
+        elif words[0][0].isalpha() and len(words) >= 4:
+            if words[0] in instances:
+                raise Unparsed(f"{source}:{number}: {words[0]} appears twice")
+            plain = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instances[words[0]] = (tuple(plain[:-1]), plain[-1], params)
+        else:
+            raise Unparsed(f"{source}:{number}: cannot read {line!r}")
+    if ports is None:
+        raise Unparsed(f"{source}: no .subckt line")
+    return ports, directions, instances
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_schematic_is_up_to_date(cell):
-    committed = (ROOT / "xschem" / f"{cell}.sch").read_text()
-    assert committed == place.schematic(ROOT / "xschem" / "src" / f"{cell}.cir"), \
-        f"xschem/{cell}.sch differs from what place.py types out; run make schematics"
+def differences(stored, built):
+    """What differs between two parsed netlists, instance by instance."""
+    found = []
+    if stored[0] != built[0]:
+        found.append(f"ports {stored[0]} became {built[0]}")
+    if stored[1] != built[1]:
+        found.append(f"pin directions {stored[1]} became {built[1]}")
+    for name in sorted(stored[2].keys() - built[2].keys()):
+        found.append(f"{name} is missing")
+    for name in sorted(built[2].keys() - stored[2].keys()):
+        found.append(f"{name} is new")
+    for name in sorted(stored[2].keys() & built[2].keys()):
+        (nodes, model, params), (new_nodes, new_model, new_params) = stored[2][name], built[2][name]
+        if new_nodes != nodes:
+            found.append(f"{name}: nodes {' '.join(nodes)} became {' '.join(new_nodes)}")
+        if new_model != model:
+            found.append(f"{name}: {model} became {new_model}")
+        if new_params != params:
+            found.append(f"{name}: {params} became {new_params}")
+    return found
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_netlist_matches_the_device_list(cell):
+def built(cell):
     netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
-    assert netlist.exists(), "run make netlists first"
-    ports, built = devices(netlist.read_text())
-    source_ports, source = devices((ROOT / "xschem" / "src" / f"{cell}.cir").read_text())
-    assert ports == source_ports
-    assert built.keys() == source.keys()
-    for name, (nodes, params) in source.items():
-        built_nodes, built_params = built[name]
-        assert built_nodes == nodes, name
+    schematic = ROOT / "xschem" / f"{cell}.sch"
+    assert netlist.exists(), f"{netlist} is missing; run make netlists"
+    assert netlist.stat().st_mtime >= schematic.stat().st_mtime, f"{netlist} is older than its schematic"
+    return parse(netlist.read_text(), netlist)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_stored_netlist_says_what_made_it(cell):
+    first = (CASES / f"{cell}.spice").read_text().splitlines()[0]
+    assert first.startswith("* made by xschem"), first
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_netlists_to_the_stored_circuit(cell):
+    stored = CASES / f"{cell}.spice"
+    assert differences(parse(stored.read_text(), stored), built(cell)) == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_device_is_a_kit_device(cell):
+    for name, (nodes, model, _) in built(cell)[2].items():
+        # plain C instances are the estimated wire loads
         if name.startswith("C"):
             continue
-        assert nodes[-1] in MODELS, f"{name}: {nodes[-1]} is not a kit device"
-        if nodes[-1] == "pnpMPA":
-            for key in ("a", "p"):
-                assert place.si(built_params[key]) == pytest.approx(place.si(params[key]), rel=1e-3), name
-        else:
-            assert built_params == params, name
+        assert name.startswith("X") and model in MODELS, f"{name}: {model} is not a kit device"
 
 
-def test_a_device_without_a_reason_is_refused(tmp_path):
-    source = tmp_path / "bad.cir"
-    source.write_text(".subckt bad a b\nXM1 a b a a sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends\n")
-    with pytest.raises(place.CellError, match="reason"):
-        place.schematic(source)
+STORED = """* made by hand
+.subckt cell a b
+*.PININFO a:B b:B
+XM1 a b a a sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+C1 a b 3f m=1
+.ends
+"""
 
 
-def test_m_other_than_one_is_refused(tmp_path):
-    source = tmp_path / "bad.cir"
-    source.write_text(".subckt bad a b\nXM1 a b a a sg13_lv_nmos w=1u l=0.13u ng=1 m=2 $ two\n.ends\n")
-    with pytest.raises(place.CellError, match="m must be 1"):
-        place.schematic(source)
+def test_a_swapped_node_and_a_changed_width_are_found():
+    stored = parse(STORED, "stored")
+    changed = STORED.replace("XM1 a b a a sg13_lv_nmos w=1u", "XM1 b a a a sg13_lv_nmos w=2u")
+    assert differences(stored, parse(changed, "changed")) == [
+        "XM1: nodes a b a a became b a a a",
+        "XM1: {'w': '1u', 'l': '0.13u', 'ng': '1', 'm': '1'} became {'w': '2u', 'l': '0.13u', 'ng': '1', 'm': '1'}"]
 
 
-def test_an_unknown_device_is_refused(tmp_path):
-    source = tmp_path / "bad.cir"
-    source.write_text(".subckt bad a b\nXM1 a b a a nokit_nmos w=1u l=0.13u ng=1 m=1 $ other kit\n.ends\n")
-    with pytest.raises(place.CellError, match="not a kit device"):
-        place.schematic(source)
+def test_a_missing_instance_and_a_new_port_are_found():
+    stored = parse(STORED, "stored")
+    changed = STORED.replace(".subckt cell a b", ".subckt cell a b c").replace("C1 a b 3f m=1\n", "")
+    assert differences(stored, parse(changed, "changed")) == ["ports ['a', 'b'] became ['a', 'b', 'c']",
+                                                             "C1 is missing"]
+
+
+def test_a_line_that_cannot_be_read_fails():
+    with pytest.raises(Unparsed, match="cannot read"):
+        parse(STORED.replace("C1 a b 3f m=1", "+ w=1u"), "continued")
