@@ -53,6 +53,9 @@ def differences(stored, built):
         found.append(f"{name} is missing")
     for name in sorted(built[2].keys() - stored[2].keys()):
         found.append(f"{name} is new")
+    # ngspice draws each device's mismatch in instance order, so a reordered netlist gets other samples
+    if stored[2].keys() == built[2].keys() and list(stored[2]) != list(built[2]):
+        found.append("instances in another order")
     for name in sorted(stored[2].keys() & built[2].keys()):
         (nodes, model, params), (new_nodes, new_model, new_params) = stored[2][name], built[2][name]
         if new_nodes != nodes:
@@ -115,6 +118,13 @@ def test_a_missing_instance_and_a_new_port_are_found():
     changed = STORED.replace(".subckt cell a b", ".subckt cell a b c").replace("C1 a b 3f m=1\n", "")
     assert differences(stored, parse(changed, "changed")) == ["ports ['a', 'b'] became ['a', 'b', 'c']",
                                                              "C1 is missing"]
+
+
+def test_a_reordered_netlist_is_found():
+    stored = parse(STORED, "stored")
+    lines = STORED.splitlines()
+    changed = "\n".join(lines[:3] + [lines[4], lines[3]] + lines[5:])
+    assert differences(stored, parse(changed, "changed")) == ["instances in another order"]
 
 
 def test_a_line_that_cannot_be_read_fails():

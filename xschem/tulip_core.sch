@@ -4,18 +4,45 @@ K {}
 V {}
 S {}
 E {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -760 0 1 {name=M1 l=0.45u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -880 0 1 {name=M2 l=0.45u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -760 0 0 {name=M3 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -880 0 0 {name=M4 l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1720 -950 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1960 -830 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -560 0 1 {name=M5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -560 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -360 0 0 {name=M7 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -360 0 1 {name=M8 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -520 0 1 {name=M9 l=0.13u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -520 0 0 {name=M10 l=0.13u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 -220 0 0 {name=M11 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -360 0 0 {name=M12 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -520 0 0 {name=M13 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -360 0 0 {name=M14 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -520 0 0 {name=M15 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -360 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -360 0 1 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -520 0 1 {name=M18 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -520 0 0 {name=M19 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2630 -220 0 0 {name=M20 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -360 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -520 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -360 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -520 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -360 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -520 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 -360 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -520 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -360 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {main follower and cascode} 1260 -1080 0 0 0.4 0.4 {}
 T {replica follower and cascode} 2220 -1080 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -880 0 1 {name=M2 l=0.45u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {twice the follower, keeps
 it saturated at 3.0 V} 1480 -930 0 1 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -760 0 1 {name=M1 l=0.45u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {8 fingers, Vgs near 1.3 V
 at 1.2 mA, ss_cold} 1480 -770 0 1 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -880 0 0 {name=M4 l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {one finger of the main
 cascode} 2320 -895 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -760 0 0 {name=M3 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {one finger of the main
 follower, N = 8} 2320 -770 0 0 0.22 0.22 {}
 N 1600 -880 1540 -880 {}
@@ -34,12 +61,10 @@ N 2200 -850 2200 -790 {}
 C {lab_wire.sym} 2200 -810 0 0 {name=l6 lab=drep}
 T {cascode gate filter} 1700 -1060 0 0 0.4 0.4 {}
 N 1640 -880 2160 -880 {}
-C {sg13g2_pr/rhigh.sym} 1720 -950 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {about 100 kOhm, gate
 only, no DC drop} 1690 -990 0 1 0.22 0.22 {}
 N 1720 -980 1720 -1000 {}
 N 1720 -920 1720 -880 {}
-C {sg13g2_pr/cap_cmim.sym} 1960 -830 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 T {about 0.3 pF,
 corner near 5
 MHz, 50 MHz down
@@ -50,10 +75,8 @@ C {lab_wire.sym} 1680 -880 0 0 {name=l8 lab=vcas}
 N 1640 -760 2160 -760 {}
 N 1760 -760 1760 -700 {}
 T {sinks} 1820 -470 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -560 0 1 {name=M5 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {8 units of the bias diode,
 80 uA} 1510 -570 0 1 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -560 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1 unit, 10 uA} 2290 -570 0 0 0.22 0.22 {}
 N 1600 -560 1580 -560 {}
 N 1580 -560 1580 -510 {}
@@ -70,14 +93,10 @@ N 2200 -530 2200 100 {}
 N 100 -1000 2200 -1000 {}
 N 100 100 2200 100 {}
 T {ring amplifier} 160 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -520 0 1 {name=M9 l=0.13u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {mirror load, diode} 210 -580 0 1 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -520 0 0 {name=M10 l=0.13u w=6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {mirror load, output} 670 -580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -360 0 0 {name=M7 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {non-inverting input,
 diode side} 220 -330 0 1 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -360 0 1 {name=M8 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inverting input} 680 -330 0 0 0.22 0.22 {}
 N 300 -550 300 -660 {}
 N 600 -550 600 -660 {}
@@ -101,7 +120,6 @@ C {lab_pin.sym} 640 -360 0 1 {name=l16 lab=vm}
 N 300 -330 300 -300 {}
 N 300 -300 600 -300 {}
 N 600 -300 600 -330 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 430 -220 0 0 {name=M11 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {tail gate on vring,
 current scales with
 supply} 520 -210 0 0 0.22 0.22 {}
@@ -114,10 +132,8 @@ N 470 -170 450 -170 {}
 C {lab_wire.sym} 300 -420 0 0 {name=l18 lab=vod}
 C {lab_wire.sym} 400 -300 0 0 {name=l19 lab=tail}
 T {ring inverter 1} 700 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -520 0 0 {name=M13 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice the NMOS for
 balanced edges} 910 -560 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -360 0 0 {name=M12 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {drives V+, the shaper
 and the replica gates} 910 -350 0 0 0.22 0.22 {}
 N 820 -550 820 -660 {}
@@ -133,9 +149,7 @@ N 780 -520 780 -360 {}
 N 600 -440 780 -440 {}
 C {lab_wire.sym} 700 -440 0 0 {name=l20 lab=vo}
 T {ring inverter 2} 1000 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -520 0 0 {name=M15 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as inverter 1} 1210 -560 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -360 0 0 {name=M14 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as inverter 1} 1210 -350 0 0 0.22 0.22 {}
 N 1120 -550 1120 -660 {}
 N 1120 -520 1140 -520 {}
@@ -153,13 +167,9 @@ N 1120 -440 1240 -440 {}
 C {lab_pin.sym} 1240 -440 0 1 {name=l22 lab=vm}
 N 100 -660 1600 -660 {}
 T {replica amplifier} 2560 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -520 0 1 {name=M18 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one finger of XM9} 2410 -580 0 1 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -520 0 0 {name=M19 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one finger of XM10} 2870 -580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -360 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one finger of XM7} 2420 -330 0 1 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -360 0 1 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one finger of XM8} 2880 -330 0 0 0.22 0.22 {}
 N 2500 -550 2500 -660 {}
 N 2800 -550 2800 -660 {}
@@ -183,7 +193,6 @@ C {lab_pin.sym} 2840 -360 0 1 {name=l27 lab=vm}
 N 2500 -330 2500 -300 {}
 N 2500 -300 2800 -300 {}
 N 2800 -300 2800 -330 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2630 -220 0 0 {name=M20 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one finger of XM11,
 gate on vrep} 2720 -210 0 0 0.22 0.22 {}
 N 2650 -250 2650 -300 {}
@@ -196,7 +205,6 @@ C {lab_wire.sym} 2500 -420 0 0 {name=l29 lab=rod}
 C {lab_wire.sym} 2600 -300 0 0 {name=l30 lab=rtail}
 C {lab_wire.sym} 2900 -440 0 0 {name=l31 lab=ro}
 T {replica loads} 3020 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -520 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {gate load of one
 inverter-1 finger} 3210 -560 0 0 0.22 0.22 {}
 N 3120 -550 3120 -660 {}
@@ -204,7 +212,6 @@ N 3120 -490 3140 -490 {}
 N 3140 -490 3140 -570 {}
 N 3140 -570 3120 -570 {}
 N 3120 -520 3140 -520 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -360 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gate load of one
 inverter-1 finger} 3210 -350 0 0 0.22 0.22 {}
 N 3120 -330 3120 100 {}
@@ -215,9 +222,7 @@ N 3120 -360 3140 -360 {}
 N 3080 -520 3080 -360 {}
 N 2800 -440 3080 -440 {}
 T {replica inverters} 3360 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -520 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one finger of XM13} 3560 -560 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -360 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one finger of XM12} 3560 -350 0 0 0.22 0.22 {}
 N 3470 -550 3470 -660 {}
 N 3470 -520 3490 -520 {}
@@ -230,14 +235,12 @@ N 3490 -310 3470 -310 {}
 N 3470 -490 3470 -390 {}
 N 3430 -520 3430 -360 {}
 C {lab_pin.sym} 3430 -440 0 0 {name=l32 lab=vo}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -520 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one inverter-2 finger} 3860 -560 0 0 0.22 0.22 {}
 N 3770 -550 3770 -660 {}
 N 3770 -490 3790 -490 {}
 N 3790 -490 3790 -570 {}
 N 3790 -570 3770 -570 {}
 N 3770 -520 3790 -520 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3750 -360 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one amplifier and one
 inverter-2 finger} 3860 -350 0 0 0.22 0.22 {}
 N 3770 -330 3770 100 {}
@@ -248,9 +251,7 @@ N 3770 -360 3790 -360 {}
 N 3730 -520 3730 -360 {}
 N 3470 -440 3730 -440 {}
 C {lab_wire.sym} 3600 -440 0 0 {name=l33 lab=rp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -520 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one finger of XM15} 4210 -560 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -360 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one finger of XM14} 4210 -350 0 0 0.22 0.22 {}
 N 4120 -550 4120 -660 {}
 N 4120 -520 4140 -520 {}
@@ -263,7 +264,6 @@ N 4140 -310 4120 -310 {}
 N 4120 -490 4120 -390 {}
 N 4080 -520 4080 -360 {}
 C {lab_pin.sym} 4080 -440 0 0 {name=l34 lab=vp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -360 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one amplifier finger} 4510 -350 0 0 0.22 0.22 {}
 N 4420 -330 4420 100 {}
 N 4420 -390 4440 -390 {}
