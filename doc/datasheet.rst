@@ -1,0 +1,275 @@
+Tulip-ring: a regulated 1.0 to 2.0 GHz ring VCO on IHP SG13G2
+================================================================
+
+Tulip-ring is a supply-tuned three-stage ring VCO for the clock-multiplying PLL of an optical-link
+transceiver. It tunes 1.0 to 2.0 GHz at every corner of process, supply and temperature. The loop filter
+drives the gate of one thick-oxide PMOS and nothing else, and the 3.3 V rail reaches the ring only
+through an NMOS source follower, whose gate a replica loop sets so that the ring supply follows the
+control voltage one to one.
+
+The ring is the MOS differential-amplifier VCO of the paper on a MOS differential amplifier with active
+load (Section 2 and Table 1): a differential amplifier with a PMOS mirror load and an NMOS tail, then two
+inverters, the second feeding the amplifier's inverting input. Its supply, vring, is the tuning variable.
+An sg13_hv error amplifier compares vctrl with vrep, the output of a 1/8 replica follower loaded by 1/8
+copies of the ring stages, and drives both follower gates. A clamp keeps vring below 1.32 V. An
+AC-coupled self-biased inverter restores the ring swing to the 1.2 V rail, and two inverters drive the
+clock load.
+
+Block diagram
+-------------
+
+::
+
+    vdd33 ──┬──────────────┬──────────────────────┬──────────────────────────┐
+            │              │                      │                          │
+    en ─▶ level shift ─ en33 ─▶ bias ── iea ─▶ error amplifier ◀── vctrl (one gate)
+            │          vclamp, vsink │           │ vg ◀── clamp (vring > vclamp)
+            │              │         │           ▼                           │
+            │   ┌──────────┴─────── tulip_core (drawn) ──────────────────┐   │
+            │   │ main follower (8) ── vring     replica follower (1) ── vrep ─┘
+            │   │ sink 80 uA                     sink 10 uA             │
+            │   │ ring: amplifier ▶ inverter 1 ▶ inverter 2             │
+            │   │ replica stages (1/8), driven by the ring nodes        │
+            │   └──────────────┬────────────────────────────────────────┘
+            │          vring decap 17 pF, vrep filter 2.1 pF
+    vdd ────┴── shaper (MIM coupling, rhigh self-bias) ─▶ buffer ─▶ clk (100 fF)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - vdd33
+     - supply
+     - 3.0 to 3.6 V
+     - regulator, bias and level shifter
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - shaper, buffer and the level shifter's input
+   * - vss
+     - ground
+     -
+     - one substrate ground
+   * - vctrl
+     - input
+     - 0.4 to 1.3 V
+     - the loop-filter node, one sg13_hv PMOS gate
+   * - en
+     - input
+     - vdd logic
+     - high enables, and low empties vring, vrep and vg to 0 V
+   * - clk
+     - output
+     - vdd logic
+     - 1.0 to 2.0 GHz into 100 fF
+
+Operating conditions
+--------------------
+
+The figures below hold over these conditions. The four corners are the specification's: tt (27 C,
+vdd 1.2 V, vdd33 3.3 V), ss_cold (−20 C, 1.08 V, 3.0 V), ss_hot (100 C, 1.08 V, 3.0 V) and ff_hot
+(100 C, 1.32 V, 3.6 V), with the resistors, capacitors and bipolars at their worst case for the slow
+corners and their best case for the fast one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Maximum
+   * - vdd33
+     - 3.0 V
+     - 3.6 V
+   * - vdd
+     - 1.08 V
+     - 1.32 V
+   * - Temperature
+     - −20 C
+     - 100 C
+   * - vctrl
+     - 0.4 V
+     - 1.3 V
+   * - Clock load
+     -
+     - 100 fF
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the four corners, and typical is tt. Every figure is from the clean-clone
+CI run of commit acebb38 (``signoff run`` of both configurations), with the drawn core extracted inside
+the whole VCO and the other blocks as schematics. The source column says which netlist made the
+figure, and "six samples" marks the fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Lowest oscillating frequency
+     - vctrl from 1.3 V down to 0.4 V
+     - 0.455
+     - 0.585
+     - 0.756
+     - GHz
+     - extracted core
+   * - Frequency at the top of the control range
+     - vctrl 1.3 V
+     - 3.33
+     - 4.31
+     - 5.29
+     - GHz
+     - extracted core
+   * - vctrl for 1.0 GHz
+     -
+     - 0.644
+     - 0.775
+     - 0.877
+     - V
+     - extracted core
+   * - vctrl for 1.5 GHz
+     -
+     - 0.724
+     - 0.852
+     - 0.953
+     - V
+     - extracted core
+   * - Control gain at 1.5 GHz
+     - 20 mV step above the 1.5 GHz point
+     - 5.79
+     - 6.81
+     - 7.02
+     - GHz/V
+     - extracted core
+   * - Control gain ratio
+     - largest over smallest across 1.0 to 2.0 GHz
+     - 1.184
+     - 1.263
+     - 1.263
+     -
+     - extracted core
+   * - Duty cycle
+     - 1.0 to 2.0 GHz
+     - 48.32
+     -
+     - 50.13
+     - %
+     - extracted core
+   * - Duty cycle, mismatch
+     - 1.0 to 2.0 GHz, six samples
+     - 47.69
+     -
+     - 49.90
+     - %
+     - extracted core
+   * - Static pushing from vdd33
+     - 1.5 GHz, vdd33 ± 0.1 V within its range
+     - 1.53
+     - 2.06
+     - 4.12
+     - MHz/V
+     - extracted core
+   * - Static pushing, mismatch
+     - 1.5 GHz, six samples
+     - 0.28
+     -
+     - 6.35
+     - MHz/V
+     - extracted core
+   * - Power, both rails
+     - 1.5 GHz, tt
+     -
+     - 2.21
+     -
+     - mW
+     - extracted core
+   * - Control input current
+     - vctrl 0 to 1.3 V, enabled and disabled, ff_hot
+     -
+     -
+     - 0.0039
+     - nA
+     - schematic
+   * - Regulator phase margin
+     - replica load, vctrl 0.4 to 1.3 V
+     - 59.2
+     - 61.4
+     - 65.1
+     - deg
+     - schematic
+   * - Clamp loop phase margin
+     - while it clamps
+     - 61.1
+     - 63.4
+     - 66.3
+     - deg
+     - schematic
+   * - Start time
+     - from enable and from both forced ring states, worst case
+     - 44.7
+     - 70.0
+     - 123.0
+     - ns
+     - schematic
+   * - Bias start time
+     - to 90 % of its settled current
+     - 7.7
+     - 8.3
+     - 58.2
+     - ns
+     - schematic
+   * - Highest ring supply
+     - enable, ring stalled, vctrl at the 3.3 V rail
+     - 1.212
+     - 1.233
+     - 1.261
+     - V
+     - schematic
+   * - Highest ring supply, mismatch
+     - as above, six samples at tt and six at ff_hot
+     - 1.197
+     -
+     - 1.301
+     - V
+     - schematic
+   * - Period jitter, estimate
+     - .noise on the delay cell at 1.5 GHz
+     - 678
+     - 1480
+     - 1645
+     - fs
+     - schematic
+
+The ring's own speed falls by 28 to 31 % from the schematic to the extracted layout (the core bench at
+vring = 1.20 V), which the tuning figures above include. Period jitter is an estimate from .noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient. It exceeds the 300 fs
+that the specification asks as a stretch goal, because the delay cell's output carries the regulator's
+noise on vring.
+
+.. image:: tuning.png
+
+.. image:: start.png
+
+Layout
+------
+
+The drawn core (the ring, both followers with their cascodes, the replica stages and the two sinks)
+measures 62.5 by 29.6 um (1,848 um²). The followers and their cascodes are each one row of a dummy, four
+main fingers, the replica finger, four main fingers and a dummy, inside an hv guard ring. The vring sink's
+eight units sit four on each side of the vrep sink's one. The replica stages sit on the rows of the ring
+stages that they copy, in the same orientation, and the ring nodes vo, vp and vm run on Metal3 tracks of
+equal span, which gives them 13.6, 17.5 and 12.5 fF of wiring. The bias, error amplifier, level shifter,
+shaper and buffer are not drawn yet.
+
+.. image:: tulip_core_layout.png

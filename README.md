@@ -122,8 +122,8 @@ line for each configuration is the verdict:
 
     make signoff
 
-The tests (the frequency extractor, the loop-gain measurement, the finger merge, the schematics against
-their device lists, and our own measurement of two of the kit's layout rules on small drawn cases) run
+The tests (the frequency extractor, the loop-gain measurement, the finger merge, the schematics' netlists
+against the netlists stored in `tests/cases/`, and our own measurement of two of the kit's layout rules on small drawn cases) run
 with:
 
     make test
@@ -180,7 +180,7 @@ and mobility spread scales with the whole device's area either way.
 
 | folder | contents |
 |---|---|
-| `xschem/` | one schematic per leaf cell. `place.py` types each one out from its device list in `xschem/src/`, where every device carries the reason for its size |
+| `xschem/` | one schematic per leaf cell, drawn with wires, with the reason for each size beside its device |
 | `spice/` | `tulip_vco.spice`, the hand-written top level with the vring decap and the vrep filter |
 | `layout/` | the core's Magic script, the GDS mend for the rhigh layers, the layout plot and our rule measurement |
 | `benches/` | the sign-off benches: plain decks, and Python commands where a bench sweeps or searches; `extra/` holds the runs kept outside CI |
