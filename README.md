@@ -205,9 +205,9 @@ and mobility spread scales with the whole device's area either way.
 | jitter | .noise on inverter 2 held at its trip point, and the edge rate of the running ring (an estimate) | rms_fs |
 | core | tulip_core alone (its own configuration), vg found so that its main follower holds vring at 1.20 V | f_high_ghz |
 
-Every bench that names a frequency finds its control voltage on settled levels: a staircase brackets it,
-and a second run starts from the operating point at the estimate, settles and steps up by 20 mV for the
-local gain. It prints the frequency at which it took each figure and fails beyond 2 % of its target.
+Every bench that names a frequency finds its control voltage on settled levels. A staircase down from
+1.0 V (1.1 V for the step bench's 2.0 GHz) in 0.1 V steps brackets it, and a second run starts from the
+operating point at the estimate, settles for 80 ns and steps up by 20 mV for the local gain. It prints the frequency at which it took each figure and fails beyond 2 % of its target.
 Runs that start from their own operating point below the clamp level give the ring a 0.5 ns current kick
 into V+, because at ss_cold the ring can rest at its balance point there. Every run uses a 1 TOhm shunt
 from each node to ground (`rshunt`). An operating point that still fails is taken again from the node
