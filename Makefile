@@ -1,6 +1,6 @@
 # Tulip-ring build, tests and sign-off
 
-CELLS := tulip_core tulip_error_amp tulip_bias tulip_level_shift tulip_shaper tulip_buffer
+CELLS := tulip_core tulip_error_amp tulip_bias tulip_level_shift tulip_shaper tulip_buffer tulip_prescaler
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/tulip_ring.toml
 
@@ -63,6 +63,11 @@ signoff: venv netlists layout merged
 
 clean:
 	rm -rf build
+
+# the PLL logic's benches one at a time: the reset test, the d_cosim run behind the prescaler, the flow
+.PHONY: reset cosim flow
+reset cosim flow: venv netlists
+	$(RUN) signoff sim $(CONFIG) $@ --corner tt
 
 include layout/layout.mk
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from tulipring.logic import ROOT, LogicError, drc_entries, figures, route_violations, run
+from tulipring.logic import ROOT, LogicError, drc_entries, figures, route_violations, run, worse_of
 
 DESIGN = "tulip_pll_logic"
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
@@ -53,16 +53,16 @@ def main():
         found[corner] = figures(output, CORNER_FIGURES)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    slow, fast = found["slow"], found["fast"]
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {min(slow['corner_setup_slack_ns'], fast['corner_setup_slack_ns']):.3f}")
-    print(f"hold_slack_ns = {min(slow['corner_hold_slack_ns'], fast['corner_hold_slack_ns']):.3f}")
-    print(f"pulse_slack_ns = {min(slow['corner_pulse_slack_ns'], fast['corner_pulse_slack_ns']):.3f}")
+    for kind in ("setup", "hold", "pulse"):
+        slack, corner = worse_of(found, f"corner_{kind}_slack_ns")
+        print(f"{kind}_slack_ns = {slack:.3f}")
+        print(f"{kind}: worst at the {corner} corner", file=sys.stderr)
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {found[corner]['corner_setup_slack_ns']:.3f}")
         print(f"hold_slack_{corner}_ns = {found[corner]['corner_hold_slack_ns']:.3f}")
-    print(f"cells = {slow['corner_cells']:.0f}")
-    print(f"area_um2 = {slow['corner_area_um2']:.1f}")
+    print(f"cells = {found['slow']['corner_cells']:.0f}")
+    print(f"area_um2 = {found['slow']['corner_area_um2']:.1f}")
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 

@@ -1,9 +1,10 @@
 # Timing constraints of the PLL logic
 current_design tulip_pll_logic
 
-# clocks: the 100 MHz reference and the VCO at 2.0 GHz after the divide-by-2 prescaler
+# Clocks: the 100 MHz reference, and the VCO at 2.0 GHz after the divide-by-2 prescaler, whose high
+# phase is 42 % of its period at ss_hot.
 create_clock -name reference -period 10.0 [get_ports reference]
-create_clock -name prescaled -period 1.0 [get_ports prescaled]
+create_clock -name prescaled -period 1.0 -waveform {0 0.42} [get_ports prescaled]
 set_clock_uncertainty -setup 0.05 [all_clocks]
 set_clock_uncertainty -hold 0.02 [all_clocks]
 

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "xschem"))
 
 import place  # noqa: E402
 
-CELLS = ["tulip_core", "tulip_error_amp", "tulip_bias", "tulip_level_shift", "tulip_shaper", "tulip_buffer"]
+CELLS = ["tulip_core", "tulip_error_amp", "tulip_bias", "tulip_level_shift", "tulip_shaper", "tulip_buffer",
+         "tulip_prescaler"]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil", "cap_cmim",
           "pnpMPA", "npn13G2"}
 

@@ -37,6 +37,14 @@ def figures(text, names):
     return found
 
 
+def worse_of(corners, name):
+    """The lower of a figure over the corners, with the corner it came from."""
+    if not corners:
+        raise LogicError(f"no corner gives {name}")
+    corner = min(corners, key=lambda key: corners[key][name])
+    return corners[corner][name], corner
+
+
 def route_violations(log):
     """Violations left by the detailed router: the count of its last pass, which must have completed."""
     count, finished = None, False
@@ -76,3 +84,75 @@ def run(command, log, timeout, cwd=ROOT, env=None):
         tail = "".join(log.read_text(errors="replace").splitlines(keepends=True)[-20:])
         raise LogicError(f"{command[0]} exited with {result.returncode}; see {log}\n{tail}")
     return log.read_text(errors="replace")
+
+
+def pulses(t, v, level):
+    """(start, end) of every high pulse that starts and ends inside the trace."""
+    from tulipring.waveform import crossings
+
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    found = []
+    for start in rises:
+        later = falls[falls > start]
+        if later.size:
+            found.append((float(start), float(later[0])))
+    return found
+
+
+def divider_cycles(divided_rises, f_vco, t_start):
+    """VCO cycles in each period of the divided output after t_start."""
+    import numpy as np
+
+    rises = np.asarray(divided_rises, dtype=float)
+    if np.isnan(rises).any() or np.any(np.diff(rises) <= 0):
+        raise LogicError("divided edges are not a rising sequence of times")
+    rises = rises[rises >= t_start]
+    if rises.size < 3:
+        raise LogicError(f"only {rises.size} divided edges after {t_start * 1e9:.0f} ns")
+    return np.diff(rises) * f_vco
+
+
+def detector_errors(reference_rises, divided_falls, up_pulses, down_pulses, window, tolerance):
+    """Faults of a tri-state detector inside window (start, stop): each up pulse must run from a reference
+    rise to a divided fall and each down pulse from a divided fall to a reference rise, within tolerance,
+    and every edge of either input must open, close or fall inside a pulse."""
+    import numpy as np
+
+    t_start, t_stop = window
+    if not t_start < t_stop:
+        raise LogicError(f"empty window {t_start} to {t_stop}")
+
+    reference = np.asarray(reference_rises, dtype=float)
+    divided = np.asarray(divided_falls, dtype=float)
+    for name, edges in (("reference", reference), ("divided", divided)):
+        if np.isnan(edges).any() or np.any(np.diff(edges) <= 0):
+            raise LogicError(f"{name} edges are not a rising sequence of times")
+
+    def near(edges, time):
+        return edges.size and np.min(np.abs(edges - time)) <= tolerance
+
+    errors = []
+    for name, pulses_, opening, closing in (("up", up_pulses, reference, divided),
+                                            ("down", down_pulses, divided, reference)):
+        for start, end in pulses_:
+            if not t_start <= start <= t_stop:
+                continue
+            if not near(opening, start):
+                errors.append(f"{name} pulse at {start * 1e9:.3f} ns starts on no input edge")
+            if not near(closing, end):
+                errors.append(f"{name} pulse at {start * 1e9:.3f} ns ends on no input edge")
+
+    # every input edge either opens a pulse, closes one, or falls inside one of its own side
+    up = [(start, end) for start, end in up_pulses]
+    down = [(start, end) for start, end in down_pulses]
+    for name, edges, own, other in (("reference", reference, up, down), ("divided", divided, down, up)):
+        inside = edges[(edges >= t_start) & (edges <= t_stop)]
+        if not inside.size:
+            errors.append(f"no {name} edge between {t_start * 1e9:.0f} and {t_stop * 1e9:.0f} ns")
+        for edge in inside:
+            answered = any(start - tolerance <= edge <= end + tolerance for start, end in own) or \
+                any(abs(end - edge) <= tolerance for start, end in other)
+            if not answered:
+                errors.append(f"{name} edge at {edge * 1e9:.3f} ns is not answered")
+    return errors
