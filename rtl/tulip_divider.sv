@@ -74,7 +74,8 @@ module tulip_divider (
 
     // While the start state changes, its bits can arrive in different cycles, and a reload can then take
     // a wrong state or all zeros. The end detect ignores the top bit, so that all zeros reloads at the next
-    // clock like the last state, and a ratio change costs at most two wrong periods.
+    // clock like the last state. A ratio change therefore gives a few periods of other lengths, and the
+    // divider never stops.
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             state    <= LAST;
