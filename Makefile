@@ -72,7 +72,7 @@ reset cosim flow: venv netlists
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: extracted merged powerup ring-sweep crossings dip rest
+.PHONY: extracted merged powerup ring-sweep crossings dip rest prescaler toggle
 extracted: build/extracted/tulip_core.spice
 
 build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
@@ -102,3 +102,9 @@ ring-sweep: venv netlists merged
 
 rest: venv netlists merged
 	$(PYTHON) benches/extra/rest.py
+
+prescaler: venv netlists
+	$(PYTHON) benches/extra/prescaler.py
+
+toggle:
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} sta -no_splash -exit benches/extra/toggle/toggle.tcl
