@@ -444,3 +444,10 @@ ff_hot ran for 150 ns, and ss_cold, which read as stopped in 150 ns, ran again f
      - 0.6439
      - 0.9996
      - 15.0
+
+Prescaler and toggle flop
+-------------------------
+``make prescaler`` sweeps the divide-by-2 prescaler alone over input frequency at the four corners and at
+two crossings (ss_cold at 1.32 V, ff_hot at 1.08 V). ``make toggle`` times the kit's fastest flop as a
+divide-by-2 at 2 GHz. Both were run on commit 8bdba5c, and their results, with the reason for the
+prescaler, are in the PLL logic document under "Why a transistor prescaler".

@@ -1,4 +1,4 @@
-# Stock OpenROAD flow settings for the PLL logic; PROJECT is the project's root
+# Stock OpenROAD flow settings for the PLL logic, with PROJECT at the project's root
 
 export DESIGN_NAME = tulip_pll_logic
 export DESIGN_NICKNAME = tulip_pll_logic

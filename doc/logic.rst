@@ -1,0 +1,202 @@
+PLL logic
+=========
+
+The PLL compares the VCO, divided down, with the 100 MHz reference. The VCO's clock first meets
+``tulip_prescaler``, a transistor-level divide-by-2. Its output (``prescaled``, 0.5 to 1.0 GHz across the
+band) clocks the synthesised logic ``tulip_pll_logic``, which divides it by ``ratio`` and feeds the
+phase-frequency detector. The whole feedback ratio is N = 2 × ratio, so the loop locks the VCO to
+200 MHz × ratio. Ratios 5 to 10 cover 1.0 to 2.0 GHz in 200 MHz steps, and odd N cannot be set.
+
+::
+
+    clk (VCO) ──▶ tulip_prescaler ──▶ prescaled ──▶ divider (LFSR) ──▶ terminal ──┐
+                  transistors, ÷2                       ▲ start state            ▼
+    ratio ──▶ two registers ──▶ start-state table ──────┘ (reference domain)   detector ──▶ up, down
+    reference (100 MHz) ─────────────────────────────────────────────────────────┘
+
+Why a transistor prescaler
+--------------------------
+The fastest divide-by-2 in the kit's cells is a ``sg13g2_dfrbp_1`` whose Q_N feeds its own D. At the slow
+corner (1.08 V, 125 C) with a 50 ps clock edge and the 5 % derate, that flop needs a clock low phase of
+255 ps and a high phase of 219 ps. At 2 GHz the VCO may deliver 45 to 55 % duty, which leaves a 225 ps
+phase, so the low phase fails by 30 ps at 55 % duty (``make toggle``, an ideal clock with no tree).
+Setup has 64 ps left in the same run, and a clock tree in front of the flop would only add edge time. The
+first stage is therefore a true single-phase-clock divide-by-2 of 13 kit devices, and everything
+synthesised runs at half the VCO rate.
+
+The prescaler's device list (``xschem/src/tulip_prescaler.cir``) gives the reason for each size. Its input
+presents 7.5 um of gate width to ``clk``, which must be counted in the VCO's 100 fF load. ``make
+prescaler`` drives it alone through 100 Ohm with 30 ps edges into a 15 fF load (commit 8bdba5c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest input halved (GHz)
+     - output high phase at 2 GHz (%)
+   * - tt
+     - 6.0
+     - 45.4
+   * - ss_cold
+     - 4.5
+     - 42.3 to 42.7
+   * - ss_hot
+     - 4.5
+     - 42.2 to 42.5
+   * - ff_hot
+     - 6.0
+     - 46.7
+   * - ss_cold at 1.32 V
+     - 6.0
+     - 45.4
+   * - ff_hot at 1.08 V
+     - 6.0
+     - 45.3
+
+The frequencies tried were 1, 2, 3, 4, 4.5, 5 and 6 GHz, so at ss it halves 4.5 GHz and not 5 GHz. The
+high phase is given for 45, 50 and 55 % input duty. The timing constraints take the worst of them, 42 %.
+The prescaler has no reset. The runs here start it from its DC operating point, and the phase of its
+output does not matter to the loop. Its layout and mismatch have not been done.
+
+Ports
+-----
+
+.. list-table:: tulip_pll_logic
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - reference
+     - in
+     - 100 MHz reference clock
+   * - prescaled
+     - in
+     - VCO clock from ``tulip_prescaler``, 0.5 to 1.0 GHz in the band
+   * - reset_n
+     - in
+     - asynchronous reset, active low, released in each clock domain by two registers
+   * - ratio[3:0]
+     - in
+     - divide ratio of ``prescaled``, 5 to 10 for 1.0 to 2.0 GHz, may change at any time
+   * - up
+     - out
+     - detector output, high while the reference leads
+   * - down
+     - out
+     - detector output, high while the divided VCO leads
+   * - divided
+     - out
+     - divider's terminal count, one ``prescaled`` cycle high in every ratio cycles, for observation
+
+Divider
+-------
+The divider counts with a four-bit LFSR (x^4 + x^3 + 1) rather than a binary counter, because the next
+state is then one XOR and one multiplexer deep, which is what fits 1 ns at the slow corner. The LFSR
+steps from a start state to 4'b0001 and reloads. The register ``at_end`` selects the reload one state
+early, and ``terminal`` is a separate register one cycle later, so the end-state detect and the output load
+stay out of the reload path. Ratio 10, for example, starts at 4'b1101 and passes nine more states before
+the reload.
+
+The start state comes from a 16-entry table. In the flow at the slow corner, a binary counter missed
+setup by 0.13 ns, and the LFSR with its table in the 1 ns domain by 0.09 ns, so the table now sits in the
+reference domain, which has 10 ns. ``ratio`` passes two reference registers, the table's result is registered, and it
+crosses into the ``prescaled`` domain through two more registers. Ratios 0 and 1 are out of range and
+divide by 2.
+
+While the start state changes, its bits can arrive in different cycles, so one reload can take a wrong
+state or all zeros, which would stop an LFSR. The end detect looks only at the lower three bits, so the
+all-zero state reloads at the next clock like the last state. A change of ratio therefore gives a few
+periods of other lengths before the new ratio holds, and the divider never stops.
+
+Detector
+--------
+The detector is the usual pair of set flops cleared by their AND. ``up`` is set by a reference edge.
+``down`` is set on the ``prescaled`` edge at which ``terminal`` is high, so the detector compares the
+reference with the end of each divider period without a divided clock of its own. Once both are high,
+the AND clears both through their asynchronous resets. In the routed block the clear reaches the up flop
+0.55 ns after the down flop's clock edge at the slow corner, which sets the width of the short pulses near
+lock. In the RTL the clear is immediate, so in simulation the later output gives no pulse at all.
+
+Timing and flow
+---------------
+``benches/flow.py`` runs the kit's stock OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2) with its work
+folder in ``build/flow``, on one thread, with CORNERS slow and fast so that both are repaired. It then
+extracts the routed block with OpenRCX and times it in one OpenROAD session for each corner, with only that
+corner's Liberty loaded. The constraints (``flow/tulip_pll_logic.sdc``) set ``prescaled`` to 1.0 ns with a
+42 % high phase, 5 % early and late derates on cells and nets, and a bound of 1.0 ns with no hold check
+on every crossing between the clocks and from the asynchronous inputs. The flow's own ``make lvs`` fails as
+installed and is not used, and neither the kit's DRC deck nor LVS was run on the routed block.
+
+Figures from ``signoff sim signoff/tulip_ring.toml flow --corner tt`` on commit 8bdba5c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, −40 C)
+   * - setup slack (ns)
+     - 0.106, LFSR feedback
+     - 0.605
+   * - hold slack (ns)
+     - 0.259
+     - 0.097, start-state synchroniser
+   * - pulse-width slack (ns)
+     - 0.180
+     - 0.331
+
+The router left no violations. The block has 89 cells (32 flops) and 2,146 um² of cells, without fill,
+on a 115 by 115 um die. The flow and both timing sessions took 62 s of CPU time. The slow corner's
+Liberty is at 125 C, above the specification's 100 C.
+
+From the slow corner's setup slack, the divider keeps count up to a ``prescaled`` period of about
+0.89 ns, which is a VCO at about 2.2 GHz. The VCO reaches 3.3 to 3.4 GHz at the slow corners with vctrl at 1.3 V,
+and the prescaler still halves that, but the synthesised divider would then miscount. Whether the loop can
+pull the VCO above 2.2 GHz while it acquires lock is for the closed-loop bench to show.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - figures
+   * - reset
+     - the RTL in Icarus: reset with both clocks unknown, clocks started under reset, released between
+       edges, and reset again in operation; every output sampled every 50 ps from the first reset
+     - unknown_outputs (and it exits 1 if any)
+   * - cosim
+     - the RTL in d_cosim behind the schematic prescaler, at every corner; VCO clock 2.0 GHz with
+       ratio 10 (locked), 1.0 GHz with ratio 10 and 2.0 GHz with ratio 5
+     - vco_cycles for each case, failures
+   * - flow
+     - the stock flow and the timing at both corners, as above
+     - route_violations, setup_slack_ns, hold_slack_ns, the same for each corner, pulse_slack_ns,
+       cells, area_um2, cpu_s
+
+The reset test took 0.3 s. It showed no unknown output on commit 8bdba5c, and the planted fault
+``tests/faults/divider_reset.patch`` (the terminal register left out of the reset) gave one, checked by
+applying the patch by hand and running ``benches/reset.py``.
+
+The d_cosim harness is ``spice/tulip_pll_logic.spice``. It wraps ``rtl/tulip_pll_cosim.sv``, which carries
+the timescale and gathers the ports into one input vector and one output vector, between analog bridges
+that switch at half of vdd. The bridges and d_cosim are given 1 ps delays, because XSPICE defaults to
+1 ns. d_cosim takes the first node of each vector as its top bit. The deck defines the model
+``tulip_pll_cosim`` with the compiled file. The clock source of ``cosim`` stands where the VCO model will
+connect, at the prescaler's input, so the closed-loop bench replaces one source.
+
+The cosim bench checks that every period of ``divided`` lasts 2 × ratio VCO cycles within 0.05, and that
+each up pulse runs from a reference rise to a falling edge of ``divided`` (the down flop's setting edge),
+each down pulse the other way, within 50 ps, with every edge of either input opening, closing or falling
+inside a pulse. ``signoff sim signoff/tulip_ring.toml cosim --corner CORNER`` on commit 8bdba5c found no
+failure at tt, ss_cold, ss_hot and ff_hot, in about 45 s of CPU time at each corner.
+
+Not done
+--------
+- The self-checking bench around the VCO model (the row logic_bench) waits for the model.
+- The logic, the prescaler and this architecture have not been through the design review.
+- The reset test runs on the RTL, not on the synthesised netlist.
+- The prescaler has no layout and no mismatch run, and it is simulated with estimated wire loads.
