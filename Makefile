@@ -1,6 +1,6 @@
 # Tulip-ring build, tests and sign-off
 
-CELLS := tulip_core tulip_error_amp tulip_bias tulip_level_shift tulip_shaper tulip_buffer
+CELLS := tulip_core tulip_error_amp tulip_bias tulip_level_shift tulip_shaper tulip_buffer tulip_prescaler
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/tulip_ring.toml
 
@@ -59,10 +59,15 @@ signoff: venv netlists layout merged
 clean:
 	rm -rf build
 
+# the PLL logic's benches one at a time: the reset test, the d_cosim run behind the prescaler, the flow
+.PHONY: reset cosim flow
+reset cosim flow: venv netlists
+	$(RUN) signoff sim $(CONFIG) $@ --corner tt
+
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: extracted merged powerup ring-sweep crossings dip rest plots
+.PHONY: extracted merged powerup ring-sweep crossings dip rest prescaler toggle plots
 extracted: build/extracted/tulip_core.spice
 
 build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
@@ -92,6 +97,12 @@ ring-sweep: venv netlists merged
 
 rest: venv netlists merged
 	$(PYTHON) benches/extra/rest.py
+
+prescaler: venv netlists
+	$(PYTHON) benches/extra/prescaler.py
+
+toggle:
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} sta -no_splash -exit benches/extra/toggle/toggle.tcl
 
 # the datasheet's plots from a whole sign-off run in build/signoff, made on commit COMMIT
 plots: venv
