@@ -139,9 +139,10 @@ two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock fr
 
 ## Tools
 
-The project needs xschem, ngspice 45, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
-Python 3.11 (numpy, pytest and the klayout module, pinned in `requirements.txt`), and `signoff`, the
-project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
+The project needs xschem, ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
+stock flow under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
+Python 3.11 (numpy, pytest, matplotlib and the klayout module, pinned in `requirements.txt`), and
+`signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`,
 which CI prints.
 
@@ -187,7 +188,9 @@ and mobility spread scales with the whole device's area either way.
 | `python/tulipring/` | the frequency extractor, the loop-gain measurement and the bench support |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | the tests, their inputs in `cases/` and the planted faults in `faults/` |
-| `doc/` | the design review, the notes on design failures, and the runs kept outside CI |
+| `rtl/` | the PLL's feedback divider and phase-frequency detector in SystemVerilog, and the d_cosim wrapper |
+| `flow/` | the settings, constraints and timing script for the kit's stock OpenROAD flow |
+| `doc/` | the datasheet and its plot script, the PLL logic, the design review, the notes on design failures, and the runs kept outside CI |
 
 ## Benches
 
@@ -204,6 +207,9 @@ and mobility spread scales with the whole device's area either way.
 | clamp | enable at 1.3 V, running and stalled; vctrl at the 3.3 V rail, running, stalled, and stalled over enable; and a disable case | vring_max_v, the peaks of vring and vclamp |
 | jitter | .noise on inverter 2 held at its trip point, and the edge rate of the running ring (an estimate) | rms_fs |
 | core | tulip_core alone (its own configuration), vg found so that its main follower holds vring at 1.20 V | f_high_ghz |
+| reset | the PLL logic's RTL in Icarus, every output after reset | unknown_outputs |
+| flow | the PLL logic through the kit's stock OpenROAD flow, then timed at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
+| cosim | the prescaler as transistors and the logic through d_cosim, driven by a clock source at 1.0 to 2.0 GHz (no row yet; `make cosim`) | failures |
 
 Every bench that names a frequency finds its control voltage on settled levels. A staircase down from
 1.0 V (1.1 V for the step bench's 2.0 GHz) in 0.1 V steps brackets it, and a second run starts from the
