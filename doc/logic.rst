@@ -24,8 +24,8 @@ Setup has 64 ps left in the same run, and a clock tree in front of the flop woul
 first stage is therefore a true single-phase-clock divide-by-2 of 13 kit devices, and everything
 synthesised runs at half the VCO rate.
 
-The prescaler's device list (``xschem/src/tulip_prescaler.cir``) gives the reason for each size. Its input
-presents 7.5 um of gate width to ``clk``, which must be counted in the VCO's 100 fF load. ``make
+The prescaler's schematic (``xschem/tulip_prescaler.sch``) gives the reason for each size beside its device.
+Its input presents 7.5 um of gate width to ``clk``, which must be counted in the VCO's 100 fF load. ``make
 prescaler`` drives it alone through 100 Ohm with 30 ps edges into a 15 fF load (commit 8bdba5c):
 
 .. list-table::
