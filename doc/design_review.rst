@@ -311,3 +311,57 @@ gave the findings below. Each is covered now by the bench, test or run in the la
      - The broken top is built from ``spice/tulip_vco.spice`` itself, with the pin to break named by
        instance and pin.
      - ``loop``, which gave the same 72.1 degrees at tt as its copy did on the first circuit.
+
+Review of the PLL logic
+-----------------------
+
+The PLL's logic (a transistor divide-by-2 prescaler, a synthesised LFSR divider and a phase-frequency
+detector) was reviewed after its first cut was built, from the specification and the logic's plan alone
+(``doc/logic.rst`` as it stood at commit fdd2ea5). The reviewer worked the divider's sequences through a cycle
+model of its own, and the timing budgets from the plan's figures. It ran no ngspice, Icarus or OpenROAD, and
+did not work the acquisition overshoot (there is no charge pump or filter yet), the synchroniser MTBF, the
+prescaler at low frequency, or the ranges at tt and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L1
+     - The divider's setup slack of 0.106 ns at the slow corner lets it count up to a VCO of 2.24 GHz,
+       while the VCO reaches 3.3 to 3.4 GHz at ss_cold and ss_hot. At ratio 10 with the loop filter
+       starting at 1.3 V, the LFSR's feedback misses setup by about 0.3 ns, and in the reviewer's cycle
+       model the register then never reaches its terminal state, so ``up`` stays high and holds the VCO
+       at its clamp.
+     - blocks
+     - Open. Every synthesised register must count correctly up to the VCO's top at every corner, for
+       example behind a second transistor divide-by-2, and the closed-loop bench must fail when the
+       prescaled period falls below the timed limit.
+     - Not covered yet; listed in ``signoff/pending`` (pll_logic).
+   * - L2
+     - The detector's clear is immediate in the RTL that d_cosim runs, while the routed block gives both
+       outputs about 0.55 ns at the slow corner. Near lock the RTL loop shows a 20 ps ``up`` pulse and no
+       ``down``, which hides the overlap and the charge pump's mismatch.
+     - risks
+     - Open. The clear delay becomes an explicit chain with a minimum-delay constraint and a reported
+       minimum pulse, carried into the closed-loop bench.
+     - Not covered yet; listed in ``signoff/pending`` (pll_logic).
+   * - L3
+     - ``ratio`` is synchronised bit by bit, so a change such as 7 to 8 can be sampled for one reference
+       cycle as 0 or 15, and one divided period then lasts up to 15 prescaled cycles.
+     - margin
+     - Open. A new ratio is taken only when two successive samples agree, and ratios outside 5 to 10 map
+       to the nearest end.
+     - Not covered yet; listed in ``signoff/pending`` (pll_logic).
+   * - L4
+     - No bench changes ``ratio`` while running, runs the logic above 2.0 GHz, or releases reset with the
+       prescaled clock stopped, and the reset test runs the RTL only.
+     - risks
+     - Open for the cases. The reviewer also took the planted logic fault for a hand run only; it is a
+       ``[[fault]]`` entry (tests/faults/divider_reset.patch, failing logic_reset) that every whole run
+       applies.
+     - ``reset`` and the fault entry; the missing cases are listed in ``signoff/pending`` (pll_logic).
