@@ -197,6 +197,9 @@ failure at tt, ss_cold, ss_hot and ff_hot, in about 45 s of CPU time at each cor
 Not done
 --------
 - The self-checking bench around the VCO model (the row logic_bench) waits for the model.
-- The logic, the prescaler and this architecture have not been through the design review.
+- The design review of this logic (findings L1 to L4) is open: the divider is outrun above 2.24 GHz at
+  the slow corner, the detector's clear delay is absent from the RTL, ``ratio`` is synchronised bit by
+  bit, and the benches lack a ratio change in operation, an over-range run and a reset with the clock
+  stopped.
 - The reset test runs on the RTL, not on the synthesised netlist.
 - The prescaler has no layout and no mismatch run, and it is simulated with estimated wire loads.
