@@ -261,6 +261,23 @@ noise on vring.
 
 .. image:: start.png
 
+Use in a PLL
+------------
+
+The loop filter connects to vctrl, which is the gate of one sg13_hv PMOS and draws at most 0.0039 nA at
+ff_hot, so it adds no leakage error to the filter's charge. The control gain at 1.5 GHz is 5.8 to 7.0 GHz/V
+over the corners (above), and it varies by at most 1.26 times across the band at any corner. The regulator follows vctrl through a pole of
+about 33 MHz (a time constant of 4.8 ns at tt), which adds about 5 degrees of phase at a loop bandwidth of
+3 MHz. Hold en low until vdd is up, and expect the clock within 123 ns of en at the slowest corner.
+
+The PLL's logic is in ``rtl/`` and ``doc/logic.rst``: a transistor divide-by-2 prescaler on clk, then a
+synthesised LFSR divider of ratio 5 to 10 and a phase-frequency detector, so that a 100 MHz reference
+locks the VCO at 1.0 to 2.0 GHz in 200 MHz steps. The prescaler's input adds 7.5 um of gate width to the
+100 fF clock load. The logic closes timing at the kit's slow and fast corners with a 5 % derate, and passes
+its reset test in Icarus. Its design review found that the divider is outrun above 2.24 GHz at the slow
+corner, which the VCO can reach during acquisition, and that finding is open, as are the charge pump, the
+loop filter and the closed-loop runs.
+
 Layout
 ------
 
