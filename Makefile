@@ -14,7 +14,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists schematics test tune signoff clean
+.PHONY: all venv netlists schematics model test tune signoff clean
 .DELETE_ON_ERROR:
 
 all: venv netlists
@@ -40,18 +40,25 @@ build/netlist/%.spice: xschem/%.sch
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
+# the Verilog-A model, which every configuration's [spice] section loads
+model: build/model/tulip_vco.osdi
+
+build/model/tulip_vco.osdi: model/tulip_vco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 test: venv netlists layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(PYTHON) layout/rules.py build/gds/tulip_core.gds --cell tulip_core
 
 # main job: the whole VCO's tuning curve at tt
-tune: venv netlists merged
+tune: venv netlists merged model
 	$(RUN) signoff sim $(CONFIG) tune --corner tt --samples 0
 
 # every configuration at once, each with its log under build/; the verdict lines decide
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: venv netlists layout merged
+signoff: venv netlists layout merged model
 	@for config in $(CONFIGS); do \
 		$(RUN) signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & \
 	done; wait

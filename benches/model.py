@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""model: the Verilog-A model fitted to block simulations at this corner, against the whole VCO's tuning curve."""
+
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import numpy as np
+
+from tulipring import fit, spice, vco, waveform
+
+# control levels of the reference curve and of the model's
+LEVELS = [round(0.4 + 0.1 * index, 2) for index in range(10)]
+CURVE_STOP = 56e-9
+CURVE_WINDOW = 10e-9
+# levels whose vring lies this far below the ring's lowest running level only show that the ring is stopped,
+# so their runs are shorter
+CURVE_STOPPED = (0.04, 30e-9)
+
+# the ring alone, its supply walked down from the top; finer where it stops
+RING_LEVELS = [round(1.3 - 0.05 * index, 3) for index in range(10)] + \
+    [round(0.8 - 0.02 * index, 3) for index in range(16)]
+RING_FIRST = 15e-9
+RING_HOLD = 12e-9
+RING_WINDOW = 8e-9
+
+REGULATOR_SWEEP = (0.4, 1.3, 0.01)
+REGULATOR_CENTER = 0.85
+RING_CENTER = 0.9
+RAIL = (3.0, 3.6)
+RAIL_STEP = 0.1
+
+# the supply tone and the regulator's step are taken at the control level for this frequency
+TARGET = 1.5e9
+TONE_AMPLITUDE = 0.02
+TONE_FREQ = 50e6
+TONE_START = 40e-9
+TONE_STOP = 100e-9
+STEP = 0.01
+STEP_AT = TONE_STOP
+STEP_STOP = 130e-9
+
+MODEL = "build/model/tulip_vco.osdi"
+MODEL_FIRST = 40e-9
+MODEL_HOLD = 80e-9
+MODEL_WINDOW = 20e-9
+SPUR_SETTLE = 20e-9
+SPUR_RECORD = 400e-9
+
+
+def save(name, probes, stop, step="10p"):
+    return vco.transient(stop, name, probes=probes, step=step)
+
+
+# block simulations
+
+def regulator_sweeps(corner):
+    """vring against vctrl at the operating point, at three levels of vdd33, in one deck."""
+    levels = {"nominal": corner.vdd33, "low": max(RAIL[0], corner.vdd33 - RAIL_STEP),
+              "high": min(RAIL[1], corner.vdd33 + RAIL_STEP)}
+    start, stop, step = REGULATOR_SWEEP
+    lines = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save v(xvco.vring) v(vdd33)"]
+    for label, vdd33 in levels.items():
+        lines += [f"alter vsupply33 {vdd33:.4f}", f"dc vcontrol {start} {stop} {step}",
+                  f"wrdata regulator_{label}.txt v(xvco.vring) v(vdd33)"]
+    lines += [".endc", ""]
+    spice.run(corner, "regulator", vco.fixture(corner, "1.3") + "\n".join(lines), "regulator at its operating points")
+    sweeps = {}
+    for label in levels:
+        data = waveform.read_wrdata(corner.folder / f"regulator_{label}.txt")
+        sweeps[label] = (data["v-sweep"], data["v(xvco.vring)"], data["v(vdd33)"])
+    expected = int(round((stop - start) / step)) + 1
+    for label, (vctrl, _, _) in sweeps.items():
+        if vctrl.size != expected:
+            raise waveform.WaveformError(f"the regulator's sweep at {label} vdd33 has {vctrl.size} points "
+                                         f"of {expected}")
+    return sweeps
+
+
+def ring_block(corner):
+    """The core's ring with its supply and the replica's driven through 0.5 and 4 Ohm, the followers off,
+    loaded by the decaps, the shaper, the buffer and the clock load as in the VCO."""
+    pwl, stop = spice.staircase(RING_LEVELS, RING_FIRST, RING_HOLD)
+    body = f"""
+vsupply33 vdd33 0 {corner.vdd33}
+vsupply supply 0 {corner.vdd}
+rsupply supply vdd 0.5
+vforce force 0 pwl({pwl})
+rforce force vring 0.5
+rforcerep force vrep 4
+xdecap1 vring 0 cap_cmim w=75e-6 l=75e-6 m=1
+xdecap2 vring 0 cap_cmim w=75e-6 l=75e-6 m=1
+xrepcap vrep 0 cap_cmim w=37.5e-6 l=37.5e-6 m=1
+xcore vdd33 0 0 0 vring vrep vp tulip_core
+xshaper vdd 0 vp shaped tulip_shaper
+xbuffer vdd 0 shaped clk tulip_buffer
+cload clk 0 100f
+ikick 0 vp pwl(0 0 1e-9 0 1.05e-9 {vco.KICK:.3e} 1.55e-9 {vco.KICK:.3e} 1.6e-9 0)
+""" + save("ring", ["v(xcore.vm)", "v(vring)"], stop)
+    spice.run(corner, "ring", body, "ring alone over its supply")
+    data = waveform.read_wrdata(corner.folder / "ring.txt")
+    points = []
+    for level, (start, end) in zip(RING_LEVELS, spice.windows(len(RING_LEVELS), RING_FIRST, RING_HOLD,
+                                                              RING_WINDOW)):
+        inside = (data["time"] >= start) & (data["time"] <= end)
+        vring = float(np.mean(data["v(vring)"][inside]))
+        tone = waveform.measure_tone(data["time"], data["v(xcore.vm)"], vring / 2, start, end, full_swing=vring)
+        points.append((vring, tone))
+    return points
+
+
+def whole_level(corner, control, stop):
+    """The whole VCO from its own operating point at one control level: ring and clock over the last
+    CURVE_WINDOW, settled because the regulator starts from its operating point."""
+    name = f"curve_{round(control * 1000):04d}"
+    body = (vco.kick() if control != vco.START else "") + vco.fixture(corner, f"{control:.4f}") + \
+        save(name, ["v(xvco.xcore.vm)", "v(clk)", "v(xvco.vring)"], stop)
+    spice.run(corner, name, body, f"whole VCO at vctrl {control:.3f} V", seeds=vco.seeds(corner, control))
+    data = waveform.read_wrdata(corner.folder / f"{name}.txt")
+    start, end = stop - CURVE_WINDOW, stop
+    inside = data["time"] >= start
+    vring = float(np.mean(data["v(xvco.vring)"][inside]))
+    ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
+    clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end, full_swing=corner.vdd)
+    return dict(vctrl=control, vring=vring, ring=ring, clock=clock)
+
+
+def twin_run(corner, control, name):
+    """One of two runs from the same operating point: "tone" has the vdd33 tone from the start, and its twin
+    "step" has none and steps vctrl by STEP once the tone run has ended.
+
+    The ring's start leaves vring settling for some 100 ns, which moves the frequency by more than the
+    tone does, so the tone is read from the difference of the twins' cycle frequencies.
+    """
+    if name == "tone":
+        supply = f"dc {corner.vdd33} sin({corner.vdd33} {TONE_AMPLITUDE} {TONE_FREQ:.4e} 0)"
+        circuit = lambda level: vco.fixture(corner, level, vdd33=supply)
+        source, stop = f"{control:.5f}", TONE_STOP
+    else:
+        circuit = lambda level: vco.fixture(corner, level)
+        source = f"pwl(0 {control:.5f} {STEP_AT:.4e} {control:.5f} {STEP_AT + 1e-10:.4e} {control + STEP:.5f})"
+        stop = STEP_STOP
+    body = vco.kick() + circuit(source) + save(name, ["v(clk)", "v(vdd33)", "v(xvco.vring)", "v(xvco.xcore.vm)"],
+                                                stop)
+    spice.run(corner, name, body, f"{name} run", seeds=vco.seeds(corner, f"{control:.5f}", circuit))
+    return waveform.read_wrdata(corner.folder / f"{name}.txt")
+
+
+def regulator_step(data):
+    """Time constant of vring's response to the vctrl step, vring averaged over each ring cycle."""
+    t, vring = data["time"], data["v(xvco.vring)"]
+    level = float(np.mean(vring[t >= STEP_AT - 10e-9])) / 2
+    rises = waveform.crossings(t, data["v(xvco.xcore.vm)"], level, "rise")
+    rises = rises[rises >= STEP_AT - 10e-9]
+    if rises.size < 20:
+        raise waveform.WaveformError(f"the ring makes {rises.size} cycles in the step run")
+    grid = np.linspace(t[0], t[-1], 200001)
+    trace = np.interp(grid, t, vring)
+    cumulative = np.concatenate([[0.0], np.cumsum((trace[1:] + trace[:-1]) / 2 * np.diff(grid))])
+    areas = np.interp(rises, grid, cumulative)
+    middles = (rises[1:] + rises[:-1]) / 2
+    averages = np.diff(areas) / np.diff(rises)
+    return fit.time_constant(middles, averages, STEP_AT + 0.5e-10)
+
+
+def twin_pushing(tone, twin, vdd):
+    """Complex pushing at TONE_FREQ (Hz/V) from the difference of the twins' cycle frequencies, and the
+    tone run's mean frequency."""
+    middles, freqs = fit.cycle_frequency(tone["time"], tone["v(clk)"], vdd / 2, TONE_START, TONE_STOP)
+    twin_middles, twin_freqs = fit.cycle_frequency(twin["time"], twin["v(clk)"], vdd / 2, TONE_START - 2e-9,
+                                                   TONE_STOP + 2e-9)
+    deviation = fit.tone_difference(middles, freqs, twin_middles, twin_freqs, TONE_FREQ)
+    t = tone["time"]
+    inside = (t >= TONE_START) & (t <= TONE_STOP)
+    ripple = fit.tone(t[inside], tone["v(vdd33)"][inside], TONE_FREQ, trend=1)
+    if abs(ripple) < 0.25 * TONE_AMPLITUDE:
+        raise waveform.WaveformError(f"the vdd33 tone at the pin is {abs(ripple) * 1e3:.2f} mV")
+    return deviation / ripple, float(np.mean(freqs))
+
+
+def pushing_at_tone(data, vdd, start, stop):
+    """Complex frequency deviation per volt at vdd33's own tone, and the mean frequency."""
+    t = data["time"]
+    middles, freqs = fit.cycle_frequency(t, data["v(clk)"], vdd / 2, start, stop)
+    deviation = fit.tone(middles, freqs, TONE_FREQ)
+    inside = (t >= start) & (t <= stop)
+    ripple = fit.tone(t[inside], data["v(vdd33)"][inside], TONE_FREQ)
+    if abs(ripple) < 0.25 * TONE_AMPLITUDE:
+        raise waveform.WaveformError(f"the vdd33 tone at the pin is {abs(ripple) * 1e3:.2f} mV")
+    return deviation / ripple, float(np.mean(freqs))
+
+
+# the model
+
+def model_line(parameters):
+    text = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
+    return f".model tulipmodel tulip_vco {text}\n"
+
+
+def model_fixture(corner, parameters, control, vdd33=None):
+    return model_line(parameters) + spice.supplies(corner, vdd33) + f"""
+venable enable 0 {corner.vdd}
+renable enable en 1k
+vcontrol control 0 {control}
+rcontrol control vctrl 1k
+nvco vdd33 vdd 0 vctrl en clk tulipmodel
+"""
+
+
+def model_curve(corner, parameters):
+    pwl, stop = spice.staircase(LEVELS, MODEL_FIRST, MODEL_HOLD)
+    body = model_fixture(corner, parameters, f"pwl({pwl})") + save("model_curve", ["v(clk)"], stop)
+    spice.run(corner, "model_curve", body, "model over the control range")
+    data = waveform.read_wrdata(corner.folder / "model_curve.txt")
+    tones = []
+    for start, end in spice.windows(len(LEVELS), MODEL_FIRST, MODEL_HOLD, MODEL_WINDOW):
+        tones.append(waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end,
+                                           full_swing=corner.vdd))
+    return tones
+
+
+def model_spur(corner, parameters, control):
+    supply = f"dc {corner.vdd33} sin({corner.vdd33} {TONE_AMPLITUDE} {TONE_FREQ:.4e} 0)"
+    stop = SPUR_SETTLE + SPUR_RECORD
+    body = model_fixture(corner, parameters, f"{control:.5f}", vdd33=supply) + \
+        save("model_spur", ["v(clk)", "v(vdd33)"], stop, step="2p")
+    spice.run(corner, "model_spur", body, "model under the vdd33 tone")
+    data = waveform.read_wrdata(corner.folder / "model_spur.txt")
+    inside = data["time"] >= SPUR_SETTLE
+    pushing, carrier = pushing_at_tone(data, corner.vdd, SPUR_SETTLE, stop)
+    spur, peak = fit.spur_dbc(data["time"][inside], data["v(clk)"][inside], carrier, TONE_FREQ)
+    return spur, peak, pushing
+
+
+def model_vring(regulator, ring, stop, load, vctrl):
+    """vring of the model at settled levels of vctrl, as the Verilog-A computes it."""
+    static = fit.regulator(regulator, vctrl, REGULATOR_CENTER)
+    return fit.regulator(regulator, vctrl, REGULATOR_CENTER, lift=load * ring_frequency(ring, stop, static))
+
+
+def ring_frequency(ring, stop, vring):
+    vring = np.asarray(vring, dtype=float)
+    return np.where(vring > stop, fit.polynomial(ring, vring - RING_CENTER), 0.0)
+
+
+def control_for(regulator, ring, stop, load, target_hz):
+    """vctrl at which the fitted blocks give target_hz, on a 0.1 mV grid."""
+    grid = np.arange(REGULATOR_SWEEP[0], REGULATOR_SWEEP[1] + 1e-9, 1e-4)
+    freq = ring_frequency(ring, stop, model_vring(regulator, ring, stop, load, grid))
+    above = np.flatnonzero(freq >= target_hz)
+    if not above.size or above[0] == 0:
+        raise waveform.WaveformError(f"the fitted blocks do not cross {target_hz / 1e9:.3g} GHz")
+    index = above[0]
+    return float(np.interp(target_hz, freq[index - 1:index + 1], grid[index - 1:index + 1]))
+
+
+def main():
+    corner = spice.Corner()
+    if not (spice.ROOT / MODEL).exists():
+        raise spice.SimulationError(f"{MODEL} is not built: run make model")
+    began = time.time()
+    pool = ThreadPoolExecutor(max_workers=2)
+
+    # block simulations: regulator and ring
+    sweeps_job = pool.submit(regulator_sweeps, corner)
+    ring_points = ring_block(corner)
+    sweeps = sweeps_job.result()
+
+    print("ring alone: vring_v ring_ghz")
+    for vring, tone in ring_points:
+        print(f"  {vring:.4f} {tone.freq_hz / 1e9:.4f}" + ("" if tone.status == "running" else " stopped"))
+    running = [(vring, tone.freq_hz) for vring, tone in ring_points if tone.status == "running"]
+    if not running:
+        raise waveform.WaveformError("the ring alone does not run at any supply level")
+    # the ring runs from the top of the walk down to its lowest running level
+    lowest = 0
+    while lowest + 1 < len(ring_points) and ring_points[lowest + 1][1].status == "running":
+        lowest += 1
+    if ring_points[0][1].status != "running":
+        raise waveform.WaveformError(f"the ring alone is stopped at {ring_points[0][0]:.3f} V")
+    walk = ring_points[:lowest + 1]
+    below = ring_points[lowest + 1][0] if lowest + 1 < len(ring_points) else walk[-1][0] - 0.02
+    ring_stop = (walk[-1][0] + below) / 2
+    ring, ring_error = fit.ring_curve([v for v, _ in walk], [t.freq_hz for _, t in walk], RING_CENTER)
+    print(f"ring fit: runs down to {walk[-1][0]:.4f} V, stops below {ring_stop:.4f} V, "
+          f"largest residual {100 * ring_error:.3f} %")
+
+    vctrl, vring_nominal, vdd33_nominal = sweeps["nominal"]
+    regulator = fit.regulator_curve(vctrl, vring_nominal, REGULATOR_CENTER)
+    print(f"regulator fit: offset {1e3 * regulator['offset']:+.2f} mV, slope {regulator['slope']:+.4f}, "
+          f"curve {regulator['curve']:+.4f} /V, clamp {regulator['clamp']:.4f} V, knee {1e3 * regulator['knee']:.1f} mV, "
+          f"largest residual {1e3 * regulator['error']:.2f} mV")
+    control = control_for(regulator, ring, ring_stop, 0.0, TARGET)
+    vring_target = float(np.interp(control, vctrl, vring_nominal))
+    ring_gain = float(fit.polynomial([index * value for index, value in enumerate(ring)][1:],
+                                     vring_target - RING_CENTER))
+
+    # static pushing from the operating points at the other vdd33 levels
+    _, vring_low, vdd33_low = sweeps["low"]
+    _, vring_high, vdd33_high = sweeps["high"]
+    rail_gain = (np.interp(control, vctrl, vring_high) - np.interp(control, vctrl, vring_low)) / \
+        (np.interp(control, vctrl, vdd33_high) - np.interp(control, vctrl, vdd33_low))
+    push_dc = float(rail_gain * ring_gain)
+    print(f"static pushing: dvring/dvdd33 {1e3 * rail_gain:+.3f} mV/V at vctrl {control:.4f} V "
+          f"(vring {vring_target:.4f} V), ring gain {ring_gain / 1e9:.3f} GHz/V")
+
+    # regulator step, supply tone and the whole VCO's curve, two simulations at a time
+    tone_job = pool.submit(twin_run, corner, control, "tone")
+    step_job = pool.submit(twin_run, corner, control, "step")
+    curve_jobs = []
+    for level in LEVELS:
+        stopped = np.interp(level, vctrl, vring_nominal) < walk[-1][0] - CURVE_STOPPED[0]
+        curve_jobs.append(pool.submit(whole_level, corner, level, CURVE_STOPPED[1] if stopped else CURVE_STOP))
+    tone, step = tone_job.result(), step_job.result()
+    tau, vring_running, step_final = regulator_step(step)
+    print(f"regulator step: vring {vring_running:.4f} to {step_final:.4f} V for {1e3 * STEP:.0f} mV of vctrl "
+          f"at {control:.4f} V, time constant {1e9 * tau:.2f} ns")
+    pushing, tone_freq = twin_pushing(tone, step, corner.vdd)
+    print(f"pushing at {TONE_FREQ / 1e6:.0f} MHz: {abs(pushing) / 1e6:.3f} MHz/V at "
+          f"{math.degrees(math.atan2(pushing.imag, pushing.real)):+.1f} deg against vdd33, clock at "
+          f"{tone_freq / 1e9:.4f} GHz")
+    # the sweeps hold the ring at its balance point; running, it lifts vring in proportion to its frequency
+    static_vring = float(fit.regulator(regulator, control, REGULATOR_CENTER))
+    load = (vring_running - static_vring) / float(ring_frequency(ring, ring_stop, static_vring))
+    print(f"running ring: vring {vring_running:.4f} V against {static_vring:.4f} V at the operating point, "
+          f"{1e3 * load * 1e9:+.3f} mV/GHz")
+    push_hf, push_tau, exact = fit.pushing_filter(push_dc, pushing, TONE_FREQ)
+    if not exact:
+        print("pushing fit: the 50 MHz phase lies outside what one pole and zero reach, so the nearest is taken")
+    reference = [job.result() for job in curve_jobs]
+
+    parameters = dict(
+        reg_center=REGULATOR_CENTER, reg_load=load, reg_offset=regulator["offset"], reg_slope=regulator["slope"],
+        reg_curve=regulator["curve"], reg_clamp=regulator["clamp"], reg_knee=regulator["knee"], reg_tau=tau,
+        ring_center=RING_CENTER, **{f"ring_f{index}": value for index, value in enumerate(ring)},
+        ring_stop=ring_stop, vdd33_nominal=corner.vdd33, push_dc=push_dc, push_hf=push_hf, push_tau=push_tau)
+    (corner.folder / "tulip_vco.model").write_text(model_line(parameters))
+    print("model parameters: " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()))
+
+    # the model over the same curve, and under the supply tone
+    curve_job = pool.submit(model_curve, corner, parameters)
+    spur, peak, model_pushing = model_spur(corner, parameters, control)
+    model_tones = curve_job.result()
+
+    print("curve: vctrl_v vring_v model_vring_v ring_ghz clk_ghz model_ghz error_pct")
+    errors, disagree = [], []
+    for point, model in zip(reference, model_tones):
+        vring = float(model_vring(regulator, ring, ring_stop, load, point["vctrl"]))
+        ring_tone = point["ring"]
+        if ring_tone.status != "running":
+            print(f"  {point['vctrl']:.3f} {point['vring']:.4f} {vring:.4f} stopped - "
+                  f"{model.freq_hz / 1e9:.4f}" + ("" if model.status == "running" else " stopped"))
+            if model.status == "running":
+                disagree.append(point["vctrl"])
+            continue
+        error = 100 * (model.freq_hz / ring_tone.freq_hz - 1) if model.status == "running" else -100.0
+        errors.append(error)
+        clock = f"{point['clock'].freq_hz / 1e9:.4f}" if point["clock"].status == "running" else "stopped"
+        print(f"  {point['vctrl']:.3f} {point['vring']:.4f} {vring:.4f} {ring_tone.freq_hz / 1e9:.4f} {clock} "
+              f"{model.freq_hz / 1e9:.4f} {error:+.3f}")
+    if not errors:
+        raise waveform.WaveformError("the whole VCO does not run at any control level")
+    if disagree:
+        print(f"the model runs where the transistors stop, at vctrl {', '.join(f'{v:.2f}' for v in disagree)} V")
+    oscillating = [point["vctrl"] for point in reference if point["ring"].status == "running"]
+
+    predicted = 20 * math.log10(abs(pushing) * TONE_AMPLITUDE / TONE_FREQ / 2)
+    print(f"model pushing at {TONE_FREQ / 1e6:.0f} MHz: {abs(model_pushing) / 1e6:.3f} MHz/V at "
+          f"{math.degrees(math.atan2(model_pushing.imag, model_pushing.real)):+.1f} deg (transistors "
+          f"{abs(pushing) / 1e6:.3f} MHz/V), narrow-band FM estimate {predicted:.2f} dBc")
+    print(f"err_pct taken over the {len(errors)} running levels of vctrl {min(oscillating):.2f} to "
+          f"{max(oscillating):.2f} V, model against the whole VCO with the extracted core")
+    print(f"spur_dbc taken from the model's clock at {peak / 1e9:.4f} GHz (vctrl {control:.4f} V), "
+          f"{1e3 * TONE_AMPLITUDE:.0f} mV at {TONE_FREQ / 1e6:.0f} MHz on vdd33")
+    print(f"static_mhz_per_v = {abs(push_dc) / 1e6:.4f}")
+    print(f"err_pct = {max(abs(error) for error in errors):.4f}")
+    print(f"spur_dbc = {spur:.3f}")
+    print(f"model bench: {time.time() - began:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waveform.WaveformError) as error:
+        sys.exit(f"model: {error}")
