@@ -344,7 +344,8 @@ def main():
 
     # the model over the same curve, and under the supply tone
     curve_job = pool.submit(model_curve, corner, parameters)
-    spur, peak, model_pushing = model_spur(corner, parameters, control)
+    spur_control = control_for(regulator, ring, ring_stop, load, TARGET)
+    spur, peak, model_pushing = model_spur(corner, parameters, spur_control)
     model_tones = curve_job.result()
 
     print("curve: vctrl_v vring_v model_vring_v ring_ghz clk_ghz model_ghz error_pct")
@@ -375,7 +376,7 @@ def main():
           f"{abs(pushing) / 1e6:.3f} MHz/V), narrow-band FM estimate {predicted:.2f} dBc")
     print(f"err_pct taken over the {len(errors)} running levels of vctrl {min(oscillating):.2f} to "
           f"{max(oscillating):.2f} V, model against the whole VCO with the extracted core")
-    print(f"spur_dbc taken from the model's clock at {peak / 1e9:.4f} GHz (vctrl {control:.4f} V), "
+    print(f"spur_dbc taken from the model's clock at {peak / 1e9:.4f} GHz (vctrl {spur_control:.4f} V), "
           f"{1e3 * TONE_AMPLITUDE:.0f} mV at {TONE_FREQ / 1e6:.0f} MHz on vdd33")
     print(f"static_mhz_per_v = {abs(push_dc) / 1e6:.4f}")
     print(f"err_pct = {max(abs(error) for error in errors):.4f}")
