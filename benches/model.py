@@ -284,10 +284,15 @@ def main():
     if ring_points[0][1].status != "running":
         raise waveform.WaveformError(f"the ring alone is stopped at {ring_points[0][0]:.3f} V")
     walk = ring_points[:lowest + 1]
-    below = ring_points[lowest + 1][0] if lowest + 1 < len(ring_points) else walk[-1][0] - 0.02
-    ring_stop = (walk[-1][0] + below) / 2
+    # the model runs down to the highest level at which the ring was seen stopped, because the whole VCO,
+    # started there from its operating point, can still run a few millivolts below the walk's last level
+    if lowest + 1 < len(ring_points):
+        ring_stop = ring_points[lowest + 1][0]
+    else:
+        ring_stop = walk[-1][0] - 0.02
+        print(f"the ring alone runs at the bottom of its walk, so the model stops {ring_stop:.3f} V without a check")
     ring, ring_error = fit.ring_curve([v for v, _ in walk], [t.freq_hz for _, t in walk], RING_CENTER)
-    print(f"ring fit: runs down to {walk[-1][0]:.4f} V, stops below {ring_stop:.4f} V, "
+    print(f"ring fit: runs down to {walk[-1][0]:.4f} V, stopped at {ring_stop:.4f} V, "
           f"largest residual {100 * ring_error:.3f} %")
 
     vctrl, vring_nominal, vdd33_nominal = sweeps["nominal"]
