@@ -17,20 +17,25 @@ from tulipring import fit, spice, vco, waveform
 LEVELS = [round(0.4 + 0.1 * index, 2) for index in range(10)]
 CURVE_STOP = 56e-9
 CURVE_WINDOW = 10e-9
-# levels whose vring lies this far below the ring's lowest running level only show that the ring is stopped,
-# so their runs are shorter
+# levels whose vring lies this far below the model's ring_stop only show that the ring is stopped, so their
+# runs are shorter
 CURVE_STOPPED = (0.04, 30e-9)
 
-# the ring alone, its supply walked down from the top; finer where it stops
-RING_LEVELS = [round(1.3 - 0.05 * index, 3) for index in range(10)] + \
-    [round(0.8 - 0.02 * index, 3) for index in range(16)]
+# the ring alone, its supply walked down from the top in steps, then in a slow ramp where the ring slows
+# down, since a window of a few ns holds too few of its cycles there
+RING_LEVELS = [round(1.3 - 0.05 * index, 3) for index in range(11)]
 RING_FIRST = 15e-9
 RING_HOLD = 12e-9
 RING_WINDOW = 8e-9
+RING_RAMP = (0.5, 120e-9)
+RING_BIN = 0.01
+# the model's ring stops below this frequency, under what a 10 ns window of the reference can show
+RING_FLOOR = 0.25e9
 
 REGULATOR_SWEEP = (0.4, 1.3, 0.01)
 REGULATOR_CENTER = 0.85
 RING_CENTER = 0.9
+RING_DEGREE = 5
 RAIL = (3.0, 3.6)
 RAIL_STEP = 0.1
 
@@ -86,6 +91,9 @@ def ring_block(corner):
     """The core's ring with its supply and the replica's driven through 0.5 and 4 Ohm, the followers off,
     loaded by the decaps, the shaper, the buffer and the clock load as in the VCO."""
     pwl, stop = spice.staircase(RING_LEVELS, RING_FIRST, RING_HOLD)
+    ramp_start = stop
+    stop += RING_RAMP[1]
+    pwl += f" {stop:.4e} {RING_RAMP[0]:.4f}"
     body = f"""
 vsupply33 vdd33 0 {corner.vdd33}
 vsupply supply 0 {corner.vdd}
@@ -111,7 +119,19 @@ ikick 0 vp pwl(0 0 1e-9 0 1.05e-9 {vco.KICK:.3e} 1.55e-9 {vco.KICK:.3e} 1.6e-9 0
         vring = float(np.mean(data["v(vring)"][inside]))
         tone = waveform.measure_tone(data["time"], data["v(xcore.vm)"], vring / 2, start, end, full_swing=vring)
         points.append((vring, tone))
-    return points
+
+    # the ramp: cycle frequencies against the supply averaged over each cycle, in RING_BIN bins
+    t = data["time"]
+    rises = waveform.crossings(t, data["v(xcore.vm)"], RING_RAMP[0] / 2, "rise")
+    rises = rises[rises >= ramp_start]
+    if rises.size < 3:
+        raise waveform.WaveformError(f"the ring makes {rises.size} cycles on the supply ramp")
+    grid = np.linspace(rises[0], rises[-1], 100001)
+    trace = np.interp(grid, t, data["v(vring)"])
+    cumulative = np.concatenate([[0.0], np.cumsum((trace[1:] + trace[:-1]) / 2 * np.diff(grid))])
+    supplies = np.diff(np.interp(rises, grid, cumulative)) / np.diff(rises)
+    ramp = fit.binned(supplies, 1 / np.diff(rises), RING_BIN)
+    return points, ramp, float(supplies[-1])
 
 
 def whole_level(corner, control, stop):
@@ -268,32 +288,35 @@ def main():
 
     # block simulations: regulator and ring
     sweeps_job = pool.submit(regulator_sweeps, corner)
-    ring_points = ring_block(corner)
+    ring_points, (ramp_vring, ramp_freq), last_cycle = ring_block(corner)
     sweeps = sweeps_job.result()
 
-    print("ring alone: vring_v ring_ghz")
+    print("ring alone, steps: vring_v ring_ghz")
     for vring, tone in ring_points:
         print(f"  {vring:.4f} {tone.freq_hz / 1e9:.4f}" + ("" if tone.status == "running" else " stopped"))
-    running = [(vring, tone.freq_hz) for vring, tone in ring_points if tone.status == "running"]
-    if not running:
-        raise waveform.WaveformError("the ring alone does not run at any supply level")
-    # the ring runs from the top of the walk down to its lowest running level
-    lowest = 0
-    while lowest + 1 < len(ring_points) and ring_points[lowest + 1][1].status == "running":
-        lowest += 1
-    if ring_points[0][1].status != "running":
-        raise waveform.WaveformError(f"the ring alone is stopped at {ring_points[0][0]:.3f} V")
-    walk = ring_points[:lowest + 1]
-    # the model runs down to the highest level at which the ring was seen stopped, because the whole VCO,
-    # started there from its operating point, can still run a few millivolts below the walk's last level
-    if lowest + 1 < len(ring_points):
-        ring_stop = ring_points[lowest + 1][0]
+    stopped = [vring for vring, tone in ring_points if tone.status != "running"]
+    if stopped:
+        raise waveform.WaveformError(f"the ring alone is stopped at {max(stopped):.3f} V, above its ramp")
+    print("ring alone, ramp: vring_v ring_ghz")
+    for vring, freq in zip(ramp_vring[::-1], ramp_freq[::-1]):
+        print(f"  {vring:.4f} {freq / 1e9:.4f}")
+    print(f"ring alone: last cycle of the ramp at {last_cycle:.4f} V")
+
+    # the model's ring runs down to where the ramp falls through RING_FLOOR
+    below = np.flatnonzero(ramp_freq < RING_FLOOR)
+    if below.size:
+        index = below[-1]
+        if index + 1 >= ramp_freq.size:
+            raise waveform.WaveformError("the ring alone is below its floor frequency on the whole ramp")
+        ring_stop = float(np.interp(RING_FLOOR, ramp_freq[index:index + 2], ramp_vring[index:index + 2]))
     else:
-        ring_stop = walk[-1][0] - 0.02
-        print(f"the ring alone runs at the bottom of its walk, so the model stops {ring_stop:.3f} V without a check")
-    ring, ring_error = fit.ring_curve([v for v, _ in walk], [t.freq_hz for _, t in walk], RING_CENTER)
-    print(f"ring fit: runs down to {walk[-1][0]:.4f} V, stopped at {ring_stop:.4f} V, "
-          f"largest residual {100 * ring_error:.3f} %")
+        ring_stop = max(last_cycle, float(ramp_vring[0]))
+        print(f"the ring alone stays above {RING_FLOOR / 1e9:.2f} GHz down to {ring_stop:.4f} V, where it stops")
+    kept = ramp_freq >= RING_FLOOR
+    fit_vring = [vring for vring, _ in ring_points] + list(ramp_vring[kept])
+    fit_freq = [tone.freq_hz for _, tone in ring_points] + list(ramp_freq[kept])
+    ring, ring_error = fit.ring_curve(fit_vring, fit_freq, RING_CENTER, RING_DEGREE)
+    print(f"ring fit: {len(fit_vring)} points, stops at {ring_stop:.4f} V, largest residual {100 * ring_error:.3f} %")
 
     vctrl, vring_nominal, vdd33_nominal = sweeps["nominal"]
     regulator = fit.regulator_curve(vctrl, vring_nominal, REGULATOR_CENTER)
@@ -319,7 +342,7 @@ def main():
     step_job = pool.submit(twin_run, corner, control, "step")
     curve_jobs = []
     for level in LEVELS:
-        stopped = np.interp(level, vctrl, vring_nominal) < walk[-1][0] - CURVE_STOPPED[0]
+        stopped = np.interp(level, vctrl, vring_nominal) < ring_stop - CURVE_STOPPED[0]
         curve_jobs.append(pool.submit(whole_level, corner, level, CURVE_STOPPED[1] if stopped else CURVE_STOP))
     tone, step = tone_job.result(), step_job.result()
     tau, vring_running, step_final = regulator_step(step)

@@ -27,6 +27,7 @@ module tulip_vco(vdd33, vdd, vss, vctrl, en, clk);
     parameter real ring_f2 = 0.0;
     parameter real ring_f3 = 0.0;
     parameter real ring_f4 = 0.0;
+    parameter real ring_f5 = 0.0;
     parameter real ring_stop = 0.65 from [0:inf);
 
     // pushing from vdd33: static gain plus a high-pass part, one pole and one zero
@@ -55,12 +56,12 @@ module tulip_vco(vdd33, vdd, vss, vctrl, en, clk);
 
     // ring frequency against its supply, zero where the ring stops
     analog function real ring_frequency;
-        input vring, center, stop, f0, f1, f2, f3, f4;
-        real vring, center, stop, f0, f1, f2, f3, f4, x;
+        input vring, center, stop, f0, f1, f2, f3, f4, f5;
+        real vring, center, stop, f0, f1, f2, f3, f4, f5, x;
         begin
             x = vring - center;
             if (vring > stop)
-                ring_frequency = f0 + x * (f1 + x * (f2 + x * (f3 + x * f4)));
+                ring_frequency = f0 + x * (f1 + x * (f2 + x * (f3 + x * (f4 + x * f5))));
             else
                 ring_frequency = 0.0;
         end
@@ -77,7 +78,7 @@ module tulip_vco(vdd33, vdd, vss, vctrl, en, clk);
         base = V(vctrl, vss) + reg_offset + reg_slope * dv + reg_curve * dv * dv;
         target = clamped(base, reg_clamp, reg_knee);
         target = clamped(base + reg_load * ring_frequency(target, ring_center, ring_stop, ring_f0, ring_f1,
-                                                          ring_f2, ring_f3, ring_f4), reg_clamp, reg_knee);
+                                                          ring_f2, ring_f3, ring_f4, ring_f5), reg_clamp, reg_knee);
         target = enabled * target;
 
         // regulator pole: reg_tau * d(vreg)/dt + vreg = target
@@ -85,7 +86,8 @@ module tulip_vco(vdd33, vdd, vss, vctrl, en, clk);
         I(vreg) <+ ddt(reg_tau * V(vreg));
         vring = V(vreg);
 
-        fring = ring_frequency(vring, ring_center, ring_stop, ring_f0, ring_f1, ring_f2, ring_f3, ring_f4);
+        fring = ring_frequency(vring, ring_center, ring_stop, ring_f0, ring_f1, ring_f2, ring_f3, ring_f4,
+                               ring_f5);
 
         // pushing: lag33 is vdd33 through push_tau, so V(vdd33) - V(lag33) is its high-pass part
         I(lag33) <+ V(lag33) - V(vdd33, vss);

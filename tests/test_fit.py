@@ -21,6 +21,7 @@ from tulipring.fit import (  # noqa: E402
     time_constant,
     tone,
     tone_difference,
+    binned,
 )
 from tulipring.waveform import WaveformError  # noqa: E402
 
@@ -226,6 +227,21 @@ def test_ring_curve_rejects_a_stopped_point():
     freq[3] = 0.0
     with pytest.raises(WaveformError, match="does not run"):
         ring_curve(vring, freq, 0.9)
+
+
+def test_binned():
+    x = np.array([0.805, 0.501, 0.509, 0.512, 0.70])
+    y = np.array([5.0, 1.0, 3.0, 7.0, 4.0])
+    centres, means = binned(x, y, 0.01)
+    assert np.allclose(centres, [0.505, 0.512, 0.70, 0.805])
+    assert np.allclose(means, [2.0, 7.0, 4.0, 5.0])
+
+
+def test_binned_garbled():
+    with pytest.raises(WaveformError):
+        binned([0.5, np.nan], [1.0, 2.0], 0.01)
+    with pytest.raises(WaveformError):
+        binned([], [], 0.01)
 
 
 # spur

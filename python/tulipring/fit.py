@@ -172,6 +172,19 @@ def ring_curve(vring, freq, center, degree=4):
     return [float(value) for value in coefficients], error
 
 
+def binned(x, y, width):
+    """Means of x and y over bins of x, `width` wide, in increasing x; empty bins are left out."""
+    x, y = _curve(x, y)
+    if not x.size:
+        raise WaveformError("nothing to bin")
+    if not width > 0:
+        raise ValueError("the bin width must be positive")
+    index = np.floor((x - x.min()) / width).astype(int)
+    used = np.unique(index)
+    return (np.array([x[index == number].mean() for number in used]),
+            np.array([y[index == number].mean() for number in used]))
+
+
 def polynomial(coefficients, x):
     return sum(value * np.asarray(x, dtype=float) ** power for power, value in enumerate(coefficients))
 
