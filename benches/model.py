@@ -17,6 +17,9 @@ from tulipring import fit, spice, vco, waveform
 LEVELS = [round(0.4 + 0.1 * index, 2) for index in range(10)]
 CURVE_STOP = 56e-9
 CURVE_WINDOW = 10e-9
+# levels that the blocks put above this frequency are settled enough sooner, because a millivolt of vring
+# is a smaller share of their frequency, and they cost the most
+CURVE_FAST = (2.0e9, 40e-9)
 # levels whose vring lies this far below the model's ring_stop only show that the ring is stopped, so their
 # runs are shorter
 CURVE_STOPPED = (0.04, 30e-9)
@@ -43,11 +46,11 @@ RAIL_STEP = 0.1
 TARGET = 1.5e9
 TONE_AMPLITUDE = 0.02
 TONE_FREQ = 50e6
-TONE_START = 40e-9
-TONE_STOP = 100e-9
+TONE_START = 35e-9
+TONE_STOP = 85e-9
 STEP = 0.01
 STEP_AT = TONE_STOP
-STEP_STOP = 130e-9
+STEP_STOP = 115e-9
 
 MODEL = "build/model/tulip_vco.osdi"
 MODEL_FIRST = 40e-9
@@ -147,7 +150,7 @@ def whole_level(corner, control, stop):
     vring = float(np.mean(data["v(xvco.vring)"][inside]))
     ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
     clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end, full_swing=corner.vdd)
-    return dict(vctrl=control, vring=vring, ring=ring, clock=clock)
+    return dict(vctrl=control, vring=vring, ring=ring, clock=clock, window=(start, end))
 
 
 def twin_run(corner, control, name):
@@ -342,8 +345,14 @@ def main():
     step_job = pool.submit(twin_run, corner, control, "step")
     curve_jobs = []
     for level in LEVELS:
-        stopped = np.interp(level, vctrl, vring_nominal) < ring_stop - CURVE_STOPPED[0]
-        curve_jobs.append(pool.submit(whole_level, corner, level, CURVE_STOPPED[1] if stopped else CURVE_STOP))
+        static = float(np.interp(level, vctrl, vring_nominal))
+        if static < ring_stop - CURVE_STOPPED[0]:
+            stop = CURVE_STOPPED[1]
+        elif ring_frequency(ring, ring_stop, static) > CURVE_FAST[0]:
+            stop = CURVE_FAST[1]
+        else:
+            stop = CURVE_STOP
+        curve_jobs.append(pool.submit(whole_level, corner, level, stop))
     tone, step = tone_job.result(), step_job.result()
     tau, vring_running, step_final = regulator_step(step)
     print(f"regulator step: vring {vring_running:.4f} to {step_final:.4f} V for {1e3 * STEP:.0f} mV of vctrl "
@@ -376,13 +385,14 @@ def main():
     spur, peak, model_pushing = model_spur(corner, parameters, spur_control)
     model_tones = curve_job.result()
 
-    print("curve: vctrl_v vring_v model_vring_v ring_ghz clk_ghz model_ghz error_pct")
+    print("curve: vctrl_v window_ns vring_v model_vring_v ring_ghz clk_ghz model_ghz error_pct")
     errors, disagree = [], []
     for point, model in zip(reference, model_tones):
         vring = float(model_vring(regulator, ring, ring_stop, load, point["vctrl"]))
         ring_tone = point["ring"]
+        level = f"  {point['vctrl']:.3f} {1e9 * point['window'][0]:.0f}-{1e9 * point['window'][1]:.0f}"
         if ring_tone.status != "running":
-            print(f"  {point['vctrl']:.3f} {point['vring']:.4f} {vring:.4f} stopped - "
+            print(f"{level} {point['vring']:.4f} {vring:.4f} stopped - "
                   f"{model.freq_hz / 1e9:.4f}" + ("" if model.status == "running" else " stopped"))
             if model.status == "running":
                 disagree.append(point["vctrl"])
@@ -390,7 +400,7 @@ def main():
         error = 100 * (model.freq_hz / ring_tone.freq_hz - 1) if model.status == "running" else -100.0
         errors.append(error)
         clock = f"{point['clock'].freq_hz / 1e9:.4f}" if point["clock"].status == "running" else "stopped"
-        print(f"  {point['vctrl']:.3f} {point['vring']:.4f} {vring:.4f} {ring_tone.freq_hz / 1e9:.4f} {clock} "
+        print(f"{level} {point['vring']:.4f} {vring:.4f} {ring_tone.freq_hz / 1e9:.4f} {clock} "
               f"{model.freq_hz / 1e9:.4f} {error:+.3f}")
     if not errors:
         raise waveform.WaveformError("the whole VCO does not run at any control level")
