@@ -314,14 +314,15 @@ def main():
         ring_stop = float(np.interp(RING_FLOOR, ramp_freq[index:index + 2], ramp_vring[index:index + 2]))
     else:
         ring_stop = max(last_cycle, float(ramp_vring[0]))
-        print(f"the ring alone stays above {RING_FLOOR / 1e9:.2f} GHz down to {ring_stop:.4f} V, where it stops")
+        print(f"the ring alone stays above {RING_FLOOR / 1e9:.2f} GHz to its last cycle on the ramp, so the model "
+              f"stops at {ring_stop:.4f} V")
     kept = ramp_freq >= RING_FLOOR
     fit_vring = [vring for vring, _ in ring_points] + list(ramp_vring[kept])
     fit_freq = [tone.freq_hz for _, tone in ring_points] + list(ramp_freq[kept])
     ring, ring_error = fit.ring_curve(fit_vring, fit_freq, RING_CENTER, RING_DEGREE)
     print(f"ring fit: {len(fit_vring)} points, stops at {ring_stop:.4f} V, largest residual {100 * ring_error:.3f} %")
 
-    vctrl, vring_nominal, vdd33_nominal = sweeps["nominal"]
+    vctrl, vring_nominal, _ = sweeps["nominal"]
     regulator = fit.regulator_curve(vctrl, vring_nominal, REGULATOR_CENTER)
     print(f"regulator fit: offset {1e3 * regulator['offset']:+.2f} mV, slope {regulator['slope']:+.4f}, "
           f"curve {regulator['curve']:+.4f} /V, clamp {regulator['clamp']:.4f} V, knee {1e3 * regulator['knee']:.1f} mV, "
