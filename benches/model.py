@@ -17,12 +17,11 @@ from tulipring import fit, spice, vco, waveform
 LEVELS = [round(0.4 + 0.1 * index, 2) for index in range(10)]
 CURVE_STOP = 56e-9
 CURVE_WINDOW = 10e-9
-# levels that the blocks put above this frequency are settled enough sooner, because a millivolt of vring
-# is a smaller share of their frequency, and they cost the most
-CURVE_FAST = (2.0e9, 40e-9)
+# above the band the levels cost the most, so there only every other one from the top is simulated
+CURVE_SPARSE = 2.0e9
 # levels whose vring lies this far below the model's ring_stop only show that the ring is stopped, so their
 # runs are shorter
-CURVE_STOPPED = (0.04, 30e-9)
+CURVE_STOPPED = (0.02, 30e-9)
 
 # the ring alone, its supply walked down from the top in steps, then in a slow ramp where the ring slows
 # down, since a window of a few ns holds too few of its cycles there
@@ -344,16 +343,14 @@ def main():
     # regulator step, supply tone and the whole VCO's curve, two simulations at a time
     tone_job = pool.submit(twin_run, corner, control, "tone")
     step_job = pool.submit(twin_run, corner, control, "step")
-    curve_jobs = []
-    for level in LEVELS:
-        static = float(np.interp(level, vctrl, vring_nominal))
-        if static < ring_stop - CURVE_STOPPED[0]:
-            stop = CURVE_STOPPED[1]
-        elif ring_frequency(ring, ring_stop, static) > CURVE_FAST[0]:
-            stop = CURVE_FAST[1]
-        else:
-            stop = CURVE_STOP
-        curve_jobs.append(pool.submit(whole_level, corner, level, stop))
+    statics = [float(np.interp(level, vctrl, vring_nominal)) for level in LEVELS]
+    above = [ring_frequency(ring, ring_stop, static) > CURVE_SPARSE for static in statics]
+    simulated = [not fast or (len(LEVELS) - 1 - index) % 2 == 0 for index, fast in enumerate(above)]
+    curve_jobs = {}
+    for level, static, kept in zip(LEVELS, statics, simulated):
+        if kept:
+            stop = CURVE_STOPPED[1] if static < ring_stop - CURVE_STOPPED[0] else CURVE_STOP
+            curve_jobs[level] = pool.submit(whole_level, corner, level, stop)
     tone, step = tone_job.result(), step_job.result()
     tau, vring_running, step_final = regulator_step(step)
     print(f"regulator step: vring {vring_running:.4f} to {step_final:.4f} V for {1e3 * STEP:.0f} mV of vctrl "
@@ -370,7 +367,7 @@ def main():
     push_hf, push_tau, exact = fit.pushing_filter(push_dc, pushing, TONE_FREQ)
     if not exact:
         print("pushing fit: the 50 MHz phase lies outside what one pole and zero reach, so the nearest is taken")
-    reference = [job.result() for job in curve_jobs]
+    reference = {level: job.result() for level, job in curve_jobs.items()}
 
     parameters = dict(
         reg_center=REGULATOR_CENTER, reg_load=load, reg_offset=regulator["offset"], reg_slope=regulator["slope"],
@@ -388,7 +385,12 @@ def main():
 
     print("curve: vctrl_v window_ns vring_v model_vring_v ring_ghz clk_ghz model_ghz error_pct")
     errors, disagree = [], []
-    for point, model in zip(reference, model_tones):
+    for level, model in zip(LEVELS, model_tones):
+        if level not in reference:
+            print(f"  {level:.3f} not simulated, above {CURVE_SPARSE / 1e9:.1f} GHz between simulated levels; "
+                  f"model {model.freq_hz / 1e9:.4f}")
+            continue
+        point = reference[level]
         vring = float(model_vring(regulator, ring, ring_stop, load, point["vctrl"]))
         ring_tone = point["ring"]
         level = f"  {point['vctrl']:.3f} {1e9 * point['window'][0]:.0f}-{1e9 * point['window'][1]:.0f}"
@@ -407,14 +409,15 @@ def main():
         raise waveform.WaveformError("the whole VCO does not run at any control level")
     if disagree:
         print(f"the model runs where the transistors stop, at vctrl {', '.join(f'{v:.2f}' for v in disagree)} V")
-    oscillating = [point["vctrl"] for point in reference if point["ring"].status == "running"]
+    oscillating = [point["vctrl"] for point in reference.values() if point["ring"].status == "running"]
 
     predicted = 20 * math.log10(abs(pushing) * TONE_AMPLITUDE / TONE_FREQ / 2)
     print(f"model pushing at {TONE_FREQ / 1e6:.0f} MHz: {abs(model_pushing) / 1e6:.3f} MHz/V at "
           f"{math.degrees(math.atan2(model_pushing.imag, model_pushing.real)):+.1f} deg (transistors "
           f"{abs(pushing) / 1e6:.3f} MHz/V), narrow-band FM estimate {predicted:.2f} dBc")
     print(f"err_pct taken over the {len(errors)} running levels of vctrl {min(oscillating):.2f} to "
-          f"{max(oscillating):.2f} V, model against the whole VCO with the extracted core")
+          f"{max(oscillating):.2f} V (0.1 V apart up to {CURVE_SPARSE / 1e9:.0f} GHz, 0.2 V above), model against "
+          f"the whole VCO with the extracted core")
     print(f"spur_dbc taken from the model's clock at {peak / 1e9:.4f} GHz (vctrl {spur_control:.4f} V), "
           f"{1e3 * TONE_AMPLITUDE:.0f} mV at {TONE_FREQ / 1e6:.0f} MHz on vdd33")
     print(f"static_mhz_per_v = {abs(push_dc) / 1e6:.4f}")
