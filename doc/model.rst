@@ -1,0 +1,261 @@
+Verilog-A model of the VCO
+==========================
+
+``model/tulip_vco.va`` is a behavioural model of tulip_vco with the same ports in the same order (vdd33,
+vdd, vss, vctrl, en, clk). It is meant for runs too long for the transistors, such as a PLL over many
+reference cycles. The phase is integrated with ddt on an internal node, and the model uses no events, so
+OpenVAF compiles it into ``build/model/tulip_vco.osdi`` (``make model``), which the ``[spice]`` section of
+``signoff/tulip_ring.toml`` loads into every simulation. In a deck it is a device with an ``N`` prefix and a
+``.model`` line of type ``tulip_vco``.
+
+Equations
+---------
+
+The regulator sets vring from vctrl. Its static curve is a quadratic offset from vctrl below a soft clamp,
+with d = vctrl - reg_center:
+
+.. math::
+
+   v_s = C(v_{ctrl} + a_0 + a_1 d + a_2 d^2), \qquad
+   C(x) = x - k \ln\left(1 + e^{(x - v_{clamp})/k}\right)
+
+The operating points that this curve comes from hold the ring at its balance point. With the ring running
+vring sits a few millivolts higher, about in proportion to the ring's frequency, so the target adds that
+lift ahead of the clamp, and one pole on the internal node vreg follows it:
+
+.. math::
+
+   v_t = C\left(v_{ctrl} + a_0 + a_1 d + a_2 d^2 + g\, f_{ring}(v_s)\right), \qquad
+   \tau_r \frac{dv_{reg}}{dt} + v_{reg} = v_t \cdot e
+
+where e is the enable, a smooth step of en about vdd/2. The ring's frequency is a polynomial of its supply
+about ring_center, and zero below ring_stop:
+
+.. math::
+
+   f_{ring}(v) = \sum_{k=0}^{5} c_k (v - v_0)^k \quad (v > v_{stop})
+
+Pushing from vdd33 is a static gain plus a high-pass part. The internal node lag33 follows vdd33 through
+push_tau, so that the transfer from vdd33 to frequency is one pole and one zero:
+
+.. math::
+
+   f_{push} = p_0 (V_{33} - V_{33,nom}) + (p_\infty - p_0)(V_{33} - u), \qquad
+   \tau_p \frac{du}{dt} + u = V_{33}
+
+   H(s) = p_0 + (p_\infty - p_0) \frac{s\tau_p}{1 + s\tau_p}
+
+The phase (node phase, in cycles) integrates the sum, which is never negative, and the clock is a smooth
+function of it between the vdd rail's levels, driven through 100 Ohm:
+
+.. math::
+
+   \frac{d\varphi}{dt} = \max(f_{ring}(v_{reg}) + f_{push}, 0), \qquad
+   V_{clk} = e \cdot V_{dd} \cdot \tfrac{1}{2}\left(1 + \tanh(4 \sin 2\pi\varphi)\right)
+
+In an operating point the phase is held at zero, because ddt vanishes there and the node would float. The
+model limits its time step to 1/40 of a cycle with ``$bound_step``.
+
+Parameters
+----------
+
+Every parameter below is written by the model bench into ``tulip_vco.model`` in its run folder. The values
+are those of the typical corner, from the run of commit b05c023 in the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - taken from
+     - tt
+   * - reg_offset, reg_slope, reg_curve
+     - a0 (V), a1, a2 (1/V) about reg_center = 0.85 V
+     - regulator's operating points
+     - -10.82 mV, -0.0012, 0.0122
+   * - reg_clamp, reg_knee
+     - clamp level and width of its knee (V)
+     - regulator's operating points
+     - 1.2137, 0.0632
+   * - reg_load
+     - g, lift of vring with the ring running (V/Hz)
+     - twin run without the tone
+     - 2.01 mV/GHz
+   * - reg_tau
+     - regulator pole (s)
+     - 10 mV vctrl step
+     - 4.84 ns
+   * - ring_f0 to ring_f5
+     - c0 to c5 about ring_center = 0.9 V (Hz/V^k)
+     - ring alone
+     - 1.898e9, 7.406e9, 4.219e9, -8.226e9, -7.004e9, 2.860e10
+   * - ring_stop
+     - supply below which the ring stops (V)
+     - ring alone
+     - 0.622
+   * - push_dc
+     - p0, static pushing (Hz/V)
+     - regulator's operating points and ring alone
+     - -1.96 MHz/V
+   * - push_hf, push_tau
+     - p_inf (Hz/V) and the section's pole (s)
+     - 20 mV tone at 50 MHz
+     - 71.6 MHz/V, 8.51 ns
+   * - vdd33_nominal
+     - vdd33 at which the curves were taken (V)
+     - the corner
+     - 3.3
+
+How the bench fits it
+---------------------
+
+``benches/model.py`` is the bench ``model`` of ``signoff/tulip_ring.toml``. It runs at the corner that
+signoff gives it, on the cells that signoff passes in, with the drawn core extracted, and it caches
+nothing. Two simulations run at a time.
+
+1. The regulator's operating points: the whole VCO swept from vctrl = 0.4 to 1.3 V in 10 mV steps with
+   ``dc``, at the corner's vdd33 and 0.1 V either side of it (within 3.0 to 3.6 V). The nominal sweep
+   gives the static curve, fitted on a grid of clamp level and knee with the three offset terms by least
+   squares (the largest residual is printed). The other two give vring's rail sensitivity.
+2. The ring alone: the core with its followers off, vring and vrep driven through 0.5 and 4 Ohm, and the
+   decaps, shaper, buffer and 100 fF load in place. After a kick the supply walks down from 1.3 to 0.8 V
+   in 50 mV steps, measured over 8 ns of each, and then ramps down to 0.5 V over 120 ns. On the ramp every
+   cycle's frequency is paired with the supply averaged over that cycle, in 10 mV bins. A window of a few
+   ns holds too few cycles once the ring slows below about 0.5 GHz, which made an earlier stepped walk read
+   the ring as stopped 20 to 30 mV above where the whole VCO still ran. A fifth-order polynomial is
+   fitted for the least relative error to every point at or above 0.25 GHz, and ring_stop is where the
+   ramp falls through 0.25 GHz. That is below what the reference's 10 ns windows can show, so the model
+   never stops where the reference is seen running.
+3. The control level for 1.5 GHz comes from these two fits. Static pushing is the rail sensitivity there
+   times the polynomial's slope.
+4. Two runs of the whole VCO start from the operating point at that level. One has a 20 mV, 50 MHz tone
+   on the vdd33 source from the start. Its twin has none, and steps vctrl by 10 mV at 85 ns. The ring's
+   start leaves vring settling for about 100 ns, which moves the frequency more than the tone does, so the
+   tone is read from the difference of the two runs' cycle-by-cycle clock frequencies (rising crossings
+   at vdd/2, 35 to 85 ns) against the tone at the vdd33 pin. One pole and one zero are fitted through
+   the static value and this complex value. The twin's vring just before the step, less the static
+   curve's, gives reg_load. The step response, averaged over each ring cycle, gives reg_tau as the area
+   between the response and its final value.
+5. The reference: the whole VCO at vctrl = 0.4 to 1.3 V in 0.1 V steps, each level from its own
+   operating point, kicked below the clamp level and measured over 46 to 56 ns. Above 2 GHz (as the
+   blocks predict it) the runs cost the most, so only every other level from 1.3 V down is simulated
+   there. Levels whose vring lies more than 20 mV below ring_stop are only checked for a stopped ring,
+   over 20 to 30 ns.
+6. The model runs the same levels in one staircase (80 ns a level), and once at 1.5 GHz under the same
+   tone for 420 ns.
+
+The bench prints every step, and these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - err_pct
+     - largest error of the model's clock frequency against the transistors' ring frequency, over the
+       levels at which the transistors oscillate; a level where the model stops and the transistors run
+       counts as 100 %
+   * - spur_dbc
+     - larger sideband at 50 MHz from the carrier of the model's clock under the tone, from a
+       Blackman-Harris spectrum of the last 400 ns, against the carrier
+   * - static_mhz_per_v
+     - magnitude of push_dc, which the row model_pushing of ``signoff/tulip_ring.toml`` holds to the
+       specification's pushing limit (50 MHz/V)
+
+Note that the spur follows from the pushing at 50 MHz. For narrow-band FM the sideband is
+20 log(|H| A / 2 f_m) with A = 20 mV, so -40 dBc is 50 MHz/V at 50 MHz. The bench prints that estimate
+beside the spectrum's value, and the two agree within 0.1 dB.
+
+Results
+-------
+
+Each row is one run of ``signoff sim signoff/tulip_ring.toml model --corner CORNER --samples 0`` on commit
+b05c023, with the extracted core. CPU time is that of the whole run (user and system), on a machine shared
+with other runs. The phase of the pushing at 50 MHz is that of the frequency deviation against the tone at
+the vdd33 pin. The rows model_agreement and model_pushing were met at every corner, and the stretch row
+supply_spur was missed at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - err_pct (%)
+     - spur_dbc (dBc)
+     - push_dc (MHz/V)
+     - pushing at 50 MHz (MHz/V)
+     - reg_tau (ns)
+     - reg_load (mV/GHz)
+     - running levels (V)
+     - CPU (s)
+   * - tt
+     - 0.73
+     - -37.41
+     - -1.96
+     - 67.1 at +21 deg
+     - 4.84
+     - 2.01
+     - 0.7 to 1.3
+     - 246
+   * - ss_cold
+     - 0.97
+     - -36.91
+     - -4.20
+     - 71.0 at +4 deg
+     - 5.72
+     - 1.66
+     - 0.8 to 1.3
+     - 206
+   * - ss_hot
+     - 0.67
+     - -38.48
+     - +3.24
+     - 59.1 at -10 deg
+     - 5.32
+     - 2.38
+     - 0.7 to 1.3
+     - 207
+   * - ff_hot
+     - 0.41
+     - -37.26
+     - +1.61
+     - 68.3 at +27 deg
+     - 4.23
+     - 2.21
+     - 0.6 to 1.3
+     - 325
+
+The regulator's slow tail after the ring's start takes some 100 ns to die out. The twin runs of the
+first version of this bench (commits 676e6ec and 63ab593, twin runs to 130 ns) put vring over 46 to
+56 ns about 0.7 mV (tt) and 2 mV (ss_cold) below its level at 90 to 100 ns, so the reference still sits
+that much low. We take most of the remaining error to come from this, since the model reads high by up to
+1 % in the middle of the curve at ss_cold. At 1.3 V the clamp holds vring, and the model's soft clamp
+reads up to 4 mV low there.
+
+At ss_hot the pushing at 50 MHz lies about 10 degrees past what one pole and zero can reach from the
+static value, so the bench takes the nearest section. It matches the magnitude, and its phase is
++1 degree.
+
+The supply spur misses the stretch row's -40 dBc at every corner run. Static pushing is a few MHz/V, but
+at 50 MHz the pushing is 59 to 71 MHz/V. We have not yet traced which path carries it.
+
+Planted fault
+-------------
+
+``tests/faults/uncascoded_pullup.patch`` draws the error amplifier's pull-up mirror without its cascode. The
+mirror's drain then follows vdd33, and vring moves by about 21 mV per volt of the rail (against -0.3 mV/V),
+which the row model_pushing is there to catch. The bench was run on a patched copy of commit b05c023 at tt
+only: static pushing 147.7 MHz/V against the limit of 50, so the row failed, while err_pct stayed at 0.82 %
+because the model takes the faulty regulator's curve as it is. The fault also raised the tuning curve by
+about 55 mV and the pushing at 50 MHz to 147 MHz/V. The other corners were not run with the fault, but a
+quick operating-point check gave 21 to 23 mV/V at ss_cold, tt and ff_hot.
+
+What the model leaves out
+-------------------------
+
+- Supply currents. The model draws nothing from vdd33 or vdd, and its clock has a 50 % duty cycle.
+- Noise and jitter.
+- The enable and start-up sequence. With en low the target falls to 0 V through the regulator pole and the
+  clock stays low, but the bias start and the ring's start from rest are not modelled.
+- The regulator's slow tail. One pole stands for the whole step response.
+- Pushing that changes with the operating point. Both pushing terms are taken at 1.5 GHz.
+- Pushing from vdd, through the shaper and buffer.
