@@ -159,8 +159,7 @@ The bench prints every step, and these figures:
      - larger sideband at 50 MHz from the carrier of the model's clock under the tone, from a
        Blackman-Harris spectrum of the last 400 ns, against the carrier
    * - static_mhz_per_v
-     - magnitude of push_dc, which the row model_pushing of ``signoff/tulip_ring.toml`` holds to the
-       specification's pushing limit (50 MHz/V)
+     - magnitude of push_dc, printed beside the push bench's own figure
 
 Note that the spur follows from the pushing at 50 MHz. For narrow-band FM the sideband is
 20 log(|H| A / 2 f_m) with A = 20 mV, so -40 dBc is 50 MHz/V at 50 MHz. The bench prints that estimate
@@ -172,8 +171,9 @@ Results
 Each row is one run of ``signoff sim signoff/tulip_ring.toml model --corner CORNER --samples 0`` on commit
 b05c023, with the extracted core. CPU time is that of the whole run (user and system), on a machine shared
 with other runs. The phase of the pushing at 50 MHz is that of the frequency deviation against the tone at
-the vdd33 pin. The rows model_agreement and model_pushing were met at every corner, and the stretch row
-supply_spur was missed at every corner.
+the vdd33 pin. The row model_agreement was met at every corner, and the stretch row supply_spur was missed
+at every corner. (That commit also held push_dc to 50 MHz/V in a row of its own, which has since given way
+to the rail bench's row.)
 
 .. list-table::
    :header-rows: 1
@@ -241,13 +241,15 @@ at 50 MHz the pushing is 59 to 71 MHz/V. We have not yet traced which path carri
 Planted fault
 -------------
 
-``tests/faults/uncascoded_pullup.patch`` draws the error amplifier's pull-up mirror without its cascode. The
-mirror's drain then follows vdd33, and vring moves by about 21 mV per volt of the rail (against -0.3 mV/V),
-which the row model_pushing is there to catch. The bench was run on a patched copy of commit b05c023 at tt
-only: static pushing 147.7 MHz/V against the limit of 50, so the row failed, while err_pct stayed at 0.82 %
-because the model takes the faulty regulator's curve as it is. The fault also raised the tuning curve by
-about 55 mV and the pushing at 50 MHz to 147 MHz/V. The other corners were not run with the fault, but a
-quick operating-point check gave 21 to 23 mV/V at ss_cold, tt and ff_hot.
+``tests/faults/uncascoded_pullup.patch`` shorts the cascode of the error amplifier's pull-up mirror (the
+label on the cascode's source net names its drain net). The mirror's drain then follows vdd33, and vring
+moves by about 21 mV per volt of the rail (against 0.3 mV/V). The rail bench reads that shift at the
+operating point in seconds, and its row rail_rejection (at most 7 mV/V, which is the pushing limit over the
+ring's gain of about 7 GHz/V) catches it: 21.49 mV/V at tt on a patched copy of commit 2bcbfaa, against 0.29,
+0.57, 0.44 and 0.25 mV/V unpatched at tt, ss_cold, ss_hot and ff_hot. On a patched copy of commit b05c023
+the model bench at tt gave a static pushing of 147.7 MHz/V and a pushing at 50 MHz of 147 MHz/V, while
+err_pct stayed at 0.82 % because the model takes the faulty regulator's curve as it is, so the fault moves
+the model's pushing coefficients and spur.
 
 What the model leaves out
 -------------------------
