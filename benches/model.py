@@ -117,8 +117,7 @@ ikick 0 vp pwl(0 0 1e-9 0 1.05e-9 {vco.KICK:.3e} 1.55e-9 {vco.KICK:.3e} 1.6e-9 0
     points = []
     for level, (start, end) in zip(RING_LEVELS, spice.windows(len(RING_LEVELS), RING_FIRST, RING_HOLD,
                                                               RING_WINDOW)):
-        inside = (data["time"] >= start) & (data["time"] <= end)
-        vring = float(np.mean(data["v(vring)"][inside]))
+        vring = waveform.time_average(data["time"], data["v(vring)"], start, end)
         tone = waveform.measure_tone(data["time"], data["v(xcore.vm)"], vring / 2, start, end, full_swing=vring)
         points.append((vring, tone))
 
@@ -145,8 +144,7 @@ def whole_level(corner, control, stop):
     spice.run(corner, name, body, f"whole VCO at vctrl {control:.3f} V", seeds=vco.seeds(corner, control))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     start, end = stop - CURVE_WINDOW, stop
-    inside = data["time"] >= start
-    vring = float(np.mean(data["v(xvco.vring)"][inside]))
+    vring = waveform.time_average(data["time"], data["v(xvco.vring)"], start, min(end, data["time"][-1]))
     ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
     clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end, full_swing=corner.vdd)
     return dict(vctrl=control, vring=vring, ring=ring, clock=clock, window=(start, end))
@@ -176,7 +174,7 @@ def twin_run(corner, control, name):
 def regulator_step(data):
     """Time constant of vring's response to the vctrl step, vring averaged over each ring cycle."""
     t, vring = data["time"], data["v(xvco.vring)"]
-    level = float(np.mean(vring[t >= STEP_AT - 10e-9])) / 2
+    level = waveform.time_average(t, vring, STEP_AT - 10e-9, t[-1]) / 2
     rises = waveform.crossings(t, data["v(xvco.xcore.vm)"], level, "rise")
     rises = rises[rises >= STEP_AT - 10e-9]
     if rises.size < 20:
