@@ -139,7 +139,7 @@ two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock fr
 
 ## Tools
 
-The project needs xschem, ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
+The project needs xschem, ngspice 45, OpenVAF, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
 stock flow under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make,
 Python 3.11 (numpy, pytest, matplotlib and the klayout module, pinned in `requirements.txt`), and
 `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
@@ -188,6 +188,7 @@ and mobility spread scales with the whole device's area either way.
 | `python/tulipring/` | the frequency extractor, the loop-gain measurement and the bench support |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | the tests, their inputs in `cases/` and the planted faults in `faults/` |
+| `model/` | the Verilog-A model, `tulip_vco.va`, which `make model` compiles with OpenVAF |
 | `rtl/` | the PLL's feedback divider and phase-frequency detector in SystemVerilog, and the d_cosim wrapper |
 | `flow/` | the settings, constraints and timing script for the kit's stock OpenROAD flow |
 | `doc/` | the datasheet and its plot script, the PLL logic, the design review, the notes on design failures, and the runs kept outside CI |
@@ -207,6 +208,8 @@ and mobility spread scales with the whole device's area either way.
 | clamp | enable at 1.3 V, running and stalled; vctrl at the 3.3 V rail, running, stalled, and stalled over enable; and a disable case | vring_max_v, the peaks of vring and vclamp |
 | jitter | .noise on inverter 2 held at its trip point, and the edge rate of the running ring (an estimate) | rms_fs |
 | core | tulip_core alone (its own configuration), vg found so that its main follower holds vring at 1.20 V | f_high_ghz |
+| model | the regulator's operating points, the ring alone, a 20 mV 50 MHz tone and a 10 mV vctrl step on the whole VCO fit the Verilog-A model, which is then run against the whole VCO's tuning curve | err_pct, spur_dbc, and the model's parameters |
+| rail | whole VCO at its operating point, vctrl 0.85 V, vdd33 swept over 0.2 V of its range | dvring_mv_per_v |
 | reset | the PLL logic's RTL in Icarus, every output after reset | unknown_outputs |
 | flow | the PLL logic through the kit's stock OpenROAD flow, then timed at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 | cosim | the prescaler as transistors and the logic through d_cosim, driven by a clock source at 1.0 to 2.0 GHz (no row yet; `make cosim`) | failures |
