@@ -278,6 +278,20 @@ its reset test in Icarus. Its design review found that the divider is outrun abo
 corner, which the VCO can reach during acquisition, and that finding is open, as are the charge pump, the
 loop filter and the closed-loop runs.
 
+Model
+-----
+
+``model/tulip_vco.va`` is a Verilog-A model with the same ports, for runs too long for the transistors
+(a PLL over many reference cycles). ``make model`` compiles it with OpenVAF into
+``build/model/tulip_vco.osdi``. Load that file with ``osdi`` in ngspice (or ``[spice] osdi`` in a signoff
+configuration), and place the model as a device with an ``N`` prefix and a ``.model`` line of type
+``tulip_vco``. The model bench writes the line for its corner into ``tulip_vco.model`` in its run folder.
+The model integrates phase with ddt and follows vctrl through the regulator's pole, the ring's
+frequency-against-supply curve, and pushing from vdd33 at DC and at 50 MHz, all fitted to block simulations
+at the same corner (``doc/model.rst``). It draws no supply current and leaves out noise and the start-up.
+
+MODEL_TABLE
+
 Layout
 ------
 

@@ -167,7 +167,7 @@ Benches
    * - reset
      - the RTL in Icarus: reset with both clocks unknown, clocks started under reset, released between
        edges, and reset again in operation; every output sampled every 50 ps from the first reset
-     - unknown_outputs (and it exits 1 if any)
+     - unknown_outputs, which the row logic_reset holds to zero
    * - cosim
      - the RTL in d_cosim behind the schematic prescaler, at every corner; VCO clock 2.0 GHz with
        ratio 10 (locked), 1.0 GHz with ratio 10 and 2.0 GHz with ratio 5
