@@ -103,7 +103,7 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are over the four corners, and typical is tt. Every figure is from the clean-clone
-CI run of commit acebb38 (``signoff run`` of both configurations), with the drawn core extracted inside
+CI run of commit bd0e4ad (``signoff run`` of both configurations), with the drawn core extracted inside
 the whole VCO and the other blocks as schematics. The source column says which netlist made the
 figure, and "six samples" marks the fixed-seed mismatch samples at tt.
 
@@ -135,7 +135,7 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
      -
      - 0.644
      - 0.775
-     - 0.877
+     - 0.878
      - V
      - extracted core
    * - vctrl for 1.5 GHz
@@ -147,9 +147,9 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
      - extracted core
    * - Control gain at 1.5 GHz
      - 20 mV step above the 1.5 GHz point
-     - 5.79
-     - 6.81
-     - 7.02
+     - 5.71
+     - 6.71
+     - 6.84
      - GHz/V
      - extracted core
    * - Control gain ratio
@@ -176,24 +176,52 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
    * - Static pushing from vdd33
      - 1.5 GHz, vdd33 ± 0.1 V within its range
      - 1.53
-     - 2.06
-     - 4.12
+     - 2.03
+     - 4.20
      - MHz/V
      - extracted core
    * - Static pushing, mismatch
      - 1.5 GHz, six samples
-     - 0.28
+     - 0.30
      -
-     - 6.35
+     - 6.37
      - MHz/V
      - extracted core
+   * - Pushing at 50 MHz
+     - 20 mV tone on vdd33, 1.5 GHz
+     - 59
+     - 67
+     - 72
+     - MHz/V
+     - extracted core, model bench
+   * - Supply spur, estimate
+     - 20 mV at 50 MHz on vdd33, 1.5 GHz
+     - −38.5
+     - −37.4
+     - −36.8
+     - dBc
+     - model
    * - Power, both rails
      - 1.5 GHz, tt
      -
-     - 2.21
+     - 2.18
      -
      - mW
      - extracted core
+   * - vring shift with vdd33
+     - operating point, vctrl 0.85 V
+     - 0.25
+     - 0.29
+     - 0.57
+     - mV/V
+     - schematic
+   * - Regulator time constant
+     - 10 mV vctrl step at 1.5 GHz
+     - 4.23
+     - 4.84
+     - 5.64
+     - ns
+     - extracted core, model bench
    * - Control input current
      - vctrl 0 to 1.3 V, enabled and disabled, ff_hot
      -
@@ -218,8 +246,8 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
    * - Start time
      - from enable and from both forced ring states, worst case
      - 44.7
-     - 70.0
-     - 123.0
+     - 68.9
+     - 120.7
      - ns
      - schematic
    * - Bias start time
@@ -245,11 +273,18 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
      - schematic
    * - Period jitter, estimate
      - .noise on the delay cell at 1.5 GHz
-     - 678
-     - 1480
-     - 1645
+     - 409
+     - 1086
+     - 1621
      - fs
      - schematic
+   * - Model error
+     - largest over the oscillating curve
+     - 0.42
+     - 0.73
+     - 0.97
+     - %
+     - model against extracted core
 
 The ring's own speed falls by 28 to 31 % from the schematic to the extracted layout (the core bench at
 vring = 1.20 V), which the tuning figures above include. Period jitter is an estimate from .noise, because
@@ -265,10 +300,10 @@ Use in a PLL
 ------------
 
 The loop filter connects to vctrl, which is the gate of one sg13_hv PMOS and draws at most 0.0039 nA at
-ff_hot, so it adds no leakage error to the filter's charge. The control gain at 1.5 GHz is 5.8 to 7.0 GHz/V
-over the corners (above), and it varies by at most 1.26 times across the band at any corner. The regulator follows vctrl through a pole of
-about 33 MHz (a time constant of 4.8 ns at tt), which adds about 5 degrees of phase at a loop bandwidth of
-3 MHz. Hold en low until vdd is up, and expect the clock within 123 ns of en at the slowest corner.
+ff_hot, so it adds no leakage error to the filter's charge. The control gain at 1.5 GHz is 5.7 to 6.8 GHz/V
+over the corners (above), and it varies by at most 1.26 times across the band at any corner. The
+regulator follows vctrl through a pole of 28 to 38 MHz (33 MHz at tt), which adds about 5 degrees of phase
+at a loop bandwidth of 3 MHz. Hold en low until vdd is up, and expect the clock within 121 ns of en at the slowest corner.
 
 The PLL's logic is in ``rtl/`` and ``doc/logic.rst``: a transistor divide-by-2 prescaler on clk, then a
 synthesised LFSR divider of ratio 5 to 10 and a phase-frequency detector, so that a 100 MHz reference
@@ -290,7 +325,39 @@ The model integrates phase with ddt and follows vctrl through the regulator's po
 frequency-against-supply curve, and pushing from vdd33 at DC and at 50 MHz, all fitted to block simulations
 at the same corner (``doc/model.rst``). It draws no supply current and leaves out noise and the start-up.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model error (%)
+     - Spur (dBc)
+     - Pushing at 50 MHz (MHz/V)
+     - Regulator time constant (ns)
+   * - tt
+     - 0.73
+     - −37.40
+     - 67.2 at +22 deg
+     - 4.84
+   * - ss_cold
+     - 0.97
+     - −36.77
+     - 72.1 at +4 deg
+     - 5.64
+   * - ss_hot
+     - 0.67
+     - −38.48
+     - 59.1 at −10 deg
+     - 5.32
+   * - ff_hot
+     - 0.42
+     - −37.26
+     - 68.3 at +27 deg
+     - 4.23
+
+The model's error is against the whole VCO's tuning curve with the extracted core, over the levels at
+which it oscillates, and the specification allows 3 %. The spur misses the stretch goal of −40 dBc,
+because the regulator passes about 60 to 70 MHz/V of pushing at 50 MHz where its static pushing is only
+2 to 4 MHz/V. The path that carries it has not been traced yet.
 
 Layout
 ------

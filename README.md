@@ -34,7 +34,7 @@ on V+ restores the ring swing to the 1.2 V rail, and two inverters drive the 100
 
 ## Results
 
-Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit acebb38 (2026-12-26,
+Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit bd0e4ad (2026-12-26,
 with an empty HOME), with the drawn core extracted inside the whole VCO. The other blocks are schematics,
 and every row that the specification sets on the schematic is judged on them. The core's own
 configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with zero DRC errors, an LVS match and
@@ -48,30 +48,37 @@ every row of the table below that has a figure was met, and what is open is list
 | gain_ratio | at most 2.5 | 1.263 | 1.184 | 1.188 | 1.236 | met |
 | duty_low (%) | at least 45 | 48.60 | 48.32 | 48.92 | 49.18 | met |
 | duty_high (%) | at most 55 | 49.71 | 50.13 | 50.09 | 49.64 | met |
-| pushing (MHz/V) | at most 50 | 2.06 | 4.12 | 3.45 | 1.53 | met |
-| power (mW) | at most 7, tt | 2.21 | | | | met |
+| pushing (MHz/V) | at most 50 | 2.03 | 4.20 | 3.50 | 1.53 | met |
+| power (mW) | at most 7, tt | 2.18 | | | | met |
 | control_current (nA) | at most 100, ff_hot | | | | 0.0039 | met |
 | loop_phase_margin (deg) | at least 50 | 61.38 | 63.93 | 65.06 | 59.23 | met |
 | clamp_phase_margin (deg) | at least 50 | 63.44 | 62.92 | 66.31 | 61.06 | met |
 | step_phase_margin (deg, own row) | at least 50 | | 71.51 | | 72.77 | met |
-| start_time (ns) | at most 200 | 70.0 | 123.0 | 91.6 | 44.7 | met |
+| start_time (ns) | at most 200 | 68.9 | 120.7 | 90.5 | 44.7 | met |
 | start_all_states | 0, tt | 0 | | | | met |
 | bias_start (ns) | at most 100 | 8.3 | 57.1 | 58.2 | 7.7 | met |
 | clamp (V) | at most 1.32 | 1.233 | 1.212 | 1.240 | 1.261 | met |
 | duty_low_mismatch (%) | at least 45 | 47.69 (worst of 6) | | | | met |
 | duty_high_mismatch (%) | at most 55 | 49.90 (worst of 6) | | | | met |
-| pushing_mismatch (MHz/V) | at most 50 | 6.35 (worst of 6) | | | | met |
+| pushing_mismatch (MHz/V) | at most 50 | 6.37 (worst of 6) | | | | met |
 | clamp_mismatch (V) | at most 1.32 | 1.276 (worst of 6) | | | | met |
 | clamp_mismatch_ff_hot (V, own row) | at most 1.32 | | | | 1.301 (worst of 6) | met |
-| model_agreement (%) | at most 3 | | | | | pending, no model yet |
-| supply_spur (dBc, stretch) | at most −40 | | | | | pending, no model yet |
-| period_jitter (fs, stretch estimate) | at most 300 | 1480 | 678 | 958 | 1645 | unmet |
+| rail_rejection (mV/V, own row) | at most 7 | 0.29 | 0.57 | 0.44 | 0.25 | met |
+| model_agreement (%) | at most 3 | 0.73 | 0.97 | 0.67 | 0.42 | met |
+| supply_spur (dBc, stretch) | at most −40 | −37.40 | −36.77 | −38.48 | −37.26 | unmet |
+| period_jitter (fs, stretch estimate) | at most 300 | 1086 | 409 | 900 | 1621 | unmet |
+| logic_bench | 0, tt | | | | | pending, no PLL bench yet |
+| logic_reset | 0, tt | 0 | | | | met |
+| flow_violations | 0, tt | 0 | | | | met |
+| flow_setup_slack (ns) | at least 0, slow and fast | 0.106 | | | | met |
+| flow_hold_slack (ns) | at least 0, slow and fast | 0.097 | | | | met |
 
 Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.30 mV per
 volt of vdd33 at tt. push now takes each vdd33 level from its own operating point, where it stepped vdd33
-within one run before, and reads 2.06 to 4.12 MHz/V where that read 1.49 to 3.69 (commit e260e5f). The
-two differ by under 0.5 MHz/V, which is under 50 kHz in a frequency step of about 0.4 MHz between the two
-levels, and we did not trace that difference further. The finger merge (see Layout) gives each
+within one run before, and reads 1.53 to 4.20 MHz/V where that read 1.49 to 3.69 (commit e260e5f). The
+two differ by at most 0.51 MHz/V (ss_cold), which is 51 kHz in a frequency step of about 0.4 MHz between
+the two levels, and we did not trace that difference further. Power reads 1.4 % lower than before because
+the benches now average the supply currents over time (see the design failures). The finger merge (see Layout) gives each
 merged core instance one mismatch draw, so the samples differ from those of commit e260e5f.
 
 The control-input figure includes the 1 TOhm shunt that every run puts on each node (about 1.3 pA at
@@ -225,28 +232,40 @@ circuit, and a run whose operating point falls back to a transient one fails.
 
 ## Bench run times
 
-Time of each bench job in the clean-clone `.ci/run` of commit acebb38, from the first to the last file
+Time of each bench job in the clean-clone `.ci/run` of commit bd0e4ad, from the first to the last file
 that the job wrote, in minutes. Every job is one Python process that runs one ngspice at a time, except
-step, which runs its three levels side by side. The machine ran eight or more such jobs throughout, so
-these are close to CPU minutes.
+step and model, which run some of their simulations side by side (the model bench's CPU time was 251 to
+309 s a corner in single runs at tt and ff_hot of commit 98c3d8f). The machine ran eight or more jobs throughout.
 
 | bench | tt | ss_cold | ss_hot | ff_hot | mismatch samples |
 |---|---|---|---|---|---|
-| tune | 5.23 | 4.71 | 3.57 | 5.13 | 25.6 (6 at tt) |
-| push | 5.49 | 4.68 | 3.76 | 5.76 | 26.5 (6 at tt) |
-| start | 9.80 | 8.39 | 7.20 | 11.66 | |
-| states | 8.13 | | | | |
-| step | | 2.63 | | 3.89 | |
-| clamp | 2.71 | 1.95 | 1.74 | 3.48 | 38.5 (6 at tt, 6 at ff_hot) |
-| jitter | 3.16 | 3.50 | 2.70 | 3.86 | |
-| loop | 0.65 | 0.64 | 0.64 | 0.67 | 0.65 (the planted fault, four corners side by side) |
-| bias | 0.65 | 0.65 | 0.63 | 0.60 | |
-| leak | | | | 0.08 | |
-| core (drawn core alone) | 2.34 | 2.17 | 2.18 | 2.31 | |
+| tune | 5.69 | 4.34 | 3.72 | 5.46 | 25.7 (6 at tt) |
+| push | 4.54 | 3.49 | 3.53 | 4.26 | 21.6 (6 at tt) |
+| start | 7.92 | 6.23 | 6.10 | 9.27 | |
+| states | 8.63 | | | | |
+| step | | 3.03 | | 4.02 | |
+| clamp | 3.04 | 2.19 | 1.95 | 3.76 | 47.4 (6 at tt, 6 at ff_hot) |
+| model | 3.73 | 3.42 | 2.98 | 4.25 | |
+| jitter | 3.33 | 3.02 | 2.99 | 3.40 | |
+| loop | 0.61 | 0.57 | 0.59 | 0.67 | |
+| bias | 0.61 | 0.63 | 0.64 | 0.72 | |
+| rail | 0.07 | 0.06 | 0.07 | 0.04 | |
+| leak | | | | 0.07 | |
+| flow (once) | 1.37 | | | | |
+| reset (once) | 0.01 | | | | |
+| core (drawn core alone) | 2.58 | 2.34 | 2.49 | 2.33 | |
 
-The whole run took 29.2 minutes on 8 cores, against 50.5 minutes for commit e260e5f. The merged core
-fingers took about a quarter off every whole-VCO run. push runs two or three settled levels of 120 ns in
-place of a 650 ns staircase, and reuses the nominal level where it is also the low or the high one. The
-clamp bench's running cases stop at 200 and 80 ns, and fail when their peak is within 20 ns of the end.
-The step bench reruns only the levels that are off their aim. `make tune` is no longer run beside the
-sign-off, whose tune bench runs the same curve.
+The whole run took 29.9 minutes on 8 cores (50.5 minutes for commit e260e5f, 29.2 minutes for commit
+acebb38 before the model, the rail bench and the logic came in). The three planted faults of the VCO's
+configuration took 73 s more. What brought the time down:
+
+- The whole-VCO benches simulate the core with its merged fingers (see Layout), which took about a
+  quarter off every run.
+- push runs two or three settled levels of 120 ns in place of a 650 ns staircase, and reuses the
+  nominal level where it is also the low or the high one.
+- The search staircases start at 1.0 V (1.1 V for the step bench), not at the clamp level, where the ring
+  runs at 3 to 5 GHz and each nanosecond costs most, and the refining runs are 80 + 40 ns.
+- The clamp bench's running cases stop at 200 and 80 ns, and fail when their peak is within 20 ns of the
+  end. start's runs end at 220 ns from enable and 60 ns from a forced state.
+- The step bench runs its three levels side by side and reruns only those off their aim.
+- `make tune` is no longer run beside the sign-off, whose tune bench runs the same curve.
