@@ -235,7 +235,7 @@ circuit, and a run whose operating point falls back to a transient one fails.
 Time of each bench job in the clean-clone `.ci/run` of commit bd0e4ad, from the first to the last file
 that the job wrote, in minutes. Every job is one Python process that runs one ngspice at a time, except
 step and model, which run some of their simulations side by side (the model bench's CPU time was 251 to
-309 s a corner in single runs at tt and ff_hot of commit 98c3d8f). The machine ran eight or more jobs throughout.
+309 s a corner in single runs at tt and ff_hot of commit e6a33e5). The machine ran eight or more jobs throughout.
 
 | bench | tt | ss_cold | ss_hot | ff_hot | mismatch samples |
 |---|---|---|---|---|---|
