@@ -63,7 +63,8 @@ Pins
    * - en
      - input
      - vdd logic
-     - high enables, and low empties vring, vrep and vg to 0 V
+     - high enables, and low empties vring, vrep and vg to 0 V; clk then rests near 0.62 V and vdd
+       draws about 0.2 mA (tt), which is an open item
    * - clk
      - output
      - vdd logic

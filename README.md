@@ -118,7 +118,7 @@ table above were taken before that change.
 | vdd | supply | 1.08 to 1.32 V | shaper, buffer, level-shifter input |
 | vss | ground | | one substrate ground |
 | vctrl | input | 0.4 to 1.3 V | loop-filter node, the gate of one sg13_hv PMOS |
-| en | input | vdd logic | high enables; low empties vring, vrep and vg to 0 V |
+| en | input | vdd logic | high enables; low empties vring, vrep and vg to 0 V (clk then rests near 0.62 V, an open item) |
 | clk | output | vdd logic | 1.0 to 2.0 GHz into 100 fF |
 
 ## Use
