@@ -39,7 +39,8 @@ with an empty HOME), with the drawn core extracted inside the whole VCO. The oth
 and every row that the specification sets on the schematic is judged on them. The core's own
 configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with zero DRC errors, an LVS match and
 core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot). The VCO's configuration ended SIGNOFF OPEN:
-every row of the table below that has a figure was met, and what is open is listed in `signoff/pending`.
+every binding row of the table below that has a figure was met, the stretch rows supply_spur and
+period_jitter were not, and what is open is listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
