@@ -130,9 +130,9 @@ line for each configuration is the verdict:
 
     make signoff
 
-The tests (the frequency extractor, the loop-gain measurement, the finger merge, the schematics' netlists
-against the netlists stored in `tests/cases/`, and our own measurement of two of the kit's layout rules on small drawn cases) run
-with:
+The tests (the frequency extractor, the loop-gain measurement, the finger merge, the model's fitting code,
+the readers of the logic's reports, the schematics' netlists against the netlists stored in `tests/cases/`,
+and our own measurement of two of the kit's layout rules on small drawn cases) run with:
 
     make test
 
