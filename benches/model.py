@@ -110,8 +110,7 @@ xcore vdd33 0 0 0 vring vrep vp tulip_core
 xshaper vdd 0 vp shaped tulip_shaper
 xbuffer vdd 0 shaped clk tulip_buffer
 cload clk 0 100f
-ikick 0 vp pwl(0 0 1e-9 0 1.05e-9 {vco.KICK:.3e} 1.55e-9 {vco.KICK:.3e} 1.6e-9 0)
-""" + save("ring", ["v(xcore.vm)", "v(vring)"], stop)
+{vco.kick("vp")}""" + save("ring", ["v(xcore.vm)", "v(vring)"], stop)
     spice.run(corner, "ring", body, "ring alone over its supply")
     data = waveform.read_wrdata(corner.folder / "ring.txt")
     points = []

@@ -9,7 +9,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-
 from tulipring import spice, vco, waveform
 
 TARGET = 1.5e9

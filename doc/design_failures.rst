@@ -283,3 +283,17 @@ edges far beyond their share of the time: at 1.5 GHz at tt the vdd current read 
 power 2.205 mW where the time-weighted mean gives 2.173 mW (the push bench at tt on commit acebb38 and on
 the next commit). A change of reltol moved the reading by 0.9 %, which is how it showed. Every bench now
 averages over time (``waveform.time_average``). In the same run vring moved by 16 uV.
+
+Logic fault read as a failed run
+--------------------------------
+The clean-clone CI run of commit 999dc4d failed in its faults check. The reset bench exited 1 whenever an
+output was unknown, so with the divider-reset fault applied signoff saw a run that gave no value, not a
+row that went from pass to fail. The bench now prints the count and exits 0, and the row logic_reset (at
+most 0) gives the verdict. The run of commit bd0e4ad caught all three faults of the VCO's configuration.
+
+Device order after the schematic redraw
+---------------------------------------
+The first redraws of the shaper, buffer, level shifter and core netlisted the same devices in another
+order. ngspice draws each device's mismatch in netlist order, so every mismatch sample would have changed
+without any change of circuit. The devices were put back in their old order, and the netlist test now
+fails a netlist whose device order differs from the stored one.

@@ -63,29 +63,27 @@ def staircase(corner, name, levels, first, hold, window, lead=True):
     if data["v(xvco.vsink)"][0] < BIAS_ALIVE:
         raise waveform.WaveformError(f"{name}: the bias is off at the start of the run "
                                      f"(vsink {data['v(xvco.vsink)'][0]:.3f} V)")
+    time = data["time"]
     points = []
     for level, (start, end) in zip(levels, spice.windows(len(levels), first, hold, window)):
-        time = data["time"]
         vring = waveform.time_average(time, data["v(xvco.vring)"], start, end)
         vrep = waveform.time_average(time, data["v(xvco.vrep)"], start, end)
-        ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end,
-                                     full_swing=vring)
-        clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end,
-                                      full_swing=corner.vdd)
+        ring = waveform.measure_tone(time, data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
+        clock = waveform.measure_tone(time, data["v(clk)"], corner.vdd / 2, start, end, full_swing=corner.vdd)
         power = -waveform.time_average(time, data["i(vsupply33)"], start, end) * corner.vdd33 \
             - waveform.time_average(time, data["i(vsupply)"], start, end) * corner.vdd
         points.append(dict(vctrl=level, vring=vring, vrep=vrep, ring=ring, clock=clock, power=power))
     return points[skipped:]
 
 
-def kick():
-    """A current pulse into V+ at 1 ns that moves the ring off its balance point.
+def kick(node=RING[1]):
+    """A current pulse into V+ (or `node`) at 1 ns that moves the ring off its balance point.
 
     At the bottom of the range at ss_cold the ring does not leave its balance point within 100 ns by
     itself, so runs that start from their own operating point below the clamp level get this kick. Holding
     a running state with .ic instead made the operating point fail there.
     """
-    return f"ikick 0 {RING[1]} pwl(0 0 1e-9 0 1.05e-9 {KICK:.3e} 1.55e-9 {KICK:.3e} 1.6e-9 0)\n"
+    return f"ikick 0 {node} pwl(0 0 1e-9 0 1.05e-9 {KICK:.3e} 1.55e-9 {KICK:.3e} 1.6e-9 0)\n"
 
 
 def report(points, label):
