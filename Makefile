@@ -1,6 +1,6 @@
 # Tulip-ring build, tests and sign-off
 
-CELLS := tulip_core tulip_error_amp tulip_bias tulip_level_shift tulip_shaper tulip_buffer tulip_prescaler
+CELLS := tulip_core tulip_error_amp tulip_bias tulip_level_shift tulip_shaper tulip_buffer tulip_prescaler tulip_charge_pump tulip_loop_filter
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/tulip_ring.toml
 
