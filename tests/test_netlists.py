@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 CELLS = ["tulip_core", "tulip_error_amp", "tulip_bias", "tulip_level_shift", "tulip_shaper", "tulip_buffer",
-         "tulip_prescaler"]
+         "tulip_prescaler", "tulip_charge_pump", "tulip_loop_filter"]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil", "cap_cmim",
           "pnpMPA", "npn13G2"}
 
