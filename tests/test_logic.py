@@ -197,3 +197,18 @@ def test_divider_counts_every_ratio(tmp_path):
             _, ratio, _, cycles = line.split()
             counts[int(ratio)] = int(cycles)
     assert counts == {ratio: ratio for ratio in range(2, 16)} | {0: 2, 1: 2}
+
+
+def test_coincident_edges_need_no_pulse_but_distant_ones_do():
+    feedback = REFERENCE + 15e-12
+    divided = feedback + 22e-12
+    assert detector_errors(REFERENCE, divided, [], [], WINDOW, 50e-12, 40e-12, feedback) == []
+
+    feedback = REFERENCE + 60e-12
+    errors = detector_errors(REFERENCE, feedback + 22e-12, [], [], WINDOW, 50e-12, 40e-12, feedback)
+    assert sum("not answered" in error for error in errors) == 16
+
+
+def test_feedback_edges_of_another_length_fail():
+    with pytest.raises(LogicError, match="feedback edges"):
+        detector_errors(REFERENCE, REFERENCE, [], [], WINDOW, 50e-12, 40e-12, REFERENCE[:-1])

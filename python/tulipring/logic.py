@@ -113,10 +113,13 @@ def divider_cycles(divided_rises, f_vco, t_start):
     return np.diff(rises) * f_vco
 
 
-def detector_errors(reference_rises, divided_falls, up_pulses, down_pulses, window, tolerance):
+def detector_errors(reference_rises, divided_falls, up_pulses, down_pulses, window, tolerance, coincident=0.0,
+                    feedback=None):
     """Faults of a tri-state detector inside window (start, stop): each up pulse must run from a reference
     rise to a divided fall and each down pulse from a divided fall to a reference rise, within tolerance,
-    and every edge of either input must open, close or fall inside a pulse."""
+    and every edge of either input must open, close or fall inside a pulse. Where `feedback` gives the VCO
+    edge behind each divided fall, a reference edge within `coincident` of a feedback edge needs no pulse,
+    and neither does that divided fall, because the output bridges do not pass a pulse that short."""
     import numpy as np
 
     t_start, t_stop = window
@@ -146,12 +149,27 @@ def detector_errors(reference_rises, divided_falls, up_pulses, down_pulses, wind
     # every input edge either opens a pulse, closes one, or falls inside one of its own side
     up = [(start, end) for start, end in up_pulses]
     down = [(start, end) for start, end in down_pulses]
+    if feedback is None:
+        close = {"reference": np.zeros(reference.size, dtype=bool), "divided": np.zeros(divided.size, dtype=bool)}
+    else:
+        feedback = np.asarray(feedback, dtype=float)
+        if feedback.size != divided.size:
+            raise LogicError(f"{feedback.size} feedback edges for {divided.size} divided edges")
+
+        def nearest(edges, others):
+            if others.size < 2:
+                return np.abs(edges - others[0]) if others.size else np.full(edges.size, np.inf)
+            index = np.clip(np.searchsorted(others, edges), 1, others.size - 1)
+            return np.minimum(np.abs(others[index - 1] - edges), np.abs(others[index] - edges))
+
+        close = {"reference": nearest(reference, feedback) <= coincident,
+                 "divided": nearest(feedback, reference) <= coincident}
     for name, edges, own, other in (("reference", reference, up, down), ("divided", divided, down, up)):
-        inside = edges[(edges >= t_start) & (edges <= t_stop)]
-        if not inside.size:
+        chosen = (edges >= t_start) & (edges <= t_stop)
+        if not chosen.any():
             errors.append(f"no {name} edge between {t_start * 1e9:.0f} and {t_stop * 1e9:.0f} ns")
-        for edge in inside:
-            answered = any(start - tolerance <= edge <= end + tolerance for start, end in own) or \
+        for edge, coincides in zip(edges[chosen], close[name][chosen]):
+            answered = coincides or any(start - tolerance <= edge <= end + tolerance for start, end in own) or \
                 any(abs(end - edge) <= tolerance for start, end in other)
             if not answered:
                 errors.append(f"{name} edge at {edge * 1e9:.3f} ns is not answered")
