@@ -74,7 +74,7 @@ reset cosim flow: venv netlists
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: extracted merged powerup ring-sweep crossings dip rest prescaler toggle plots
+.PHONY: extracted merged powerup ring-sweep crossings dip rest prescaler toggle plots pll
 extracted: build/extracted/tulip_core.spice
 
 build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
@@ -107,6 +107,10 @@ rest: venv netlists merged
 
 prescaler: venv netlists
 	$(PYTHON) benches/extra/prescaler.py
+
+# the PLL with the VCO, prescaler and pump as transistors, from a cold start at tt
+pll: venv netlists merged
+	$(PYTHON) benches/extra/pll.py
 
 toggle:
 	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} sta -no_splash -exit benches/extra/toggle/toggle.tcl

@@ -153,7 +153,8 @@ Liberty is at 125 C, above the specification's 100 C.
 From the slow corner's setup slack, the divider keeps count up to a ``prescaled`` period of about
 0.89 ns, which is a VCO at about 2.2 GHz. The VCO reaches 3.3 to 3.4 GHz at the slow corners with vctrl at 1.3 V,
 and the prescaler still halves that, but the synthesised divider would then miscount. Whether the loop can
-pull the VCO above 2.2 GHz while it acquires lock is for the closed-loop bench to show.
+pull the VCO above 2.2 GHz while it acquires lock cannot be shown by the closed-loop bench, whose RTL
+has no delays. There the peak in a reference cycle was 2.2 GHz, in the change from ratio 5 to 10.
 
 Benches
 -------
@@ -172,6 +173,10 @@ Benches
      - the RTL in d_cosim behind the schematic prescaler, at every corner; VCO clock 2.0 GHz with
        ratio 10 (locked), 1.0 GHz with ratio 10 and 2.0 GHz with ratio 5
      - vco_cycles for each case, failures
+   * - logic
+     - the PLL around the VCO model at tt, as below: three cold starts and three channel changes
+     - failures, which the row logic_bench holds to zero, and each lock's cycles, peak frequency, phase
+       error and vctrl
    * - flow
      - the stock flow and the timing at both corners, as above
      - route_violations, setup_slack_ns, hold_slack_ns, the same for each corner, pulse_slack_ns,
@@ -194,9 +199,55 @@ each down pulse the other way, within 50 ps, with every edge of either input ope
 inside a pulse. ``signoff sim signoff/tulip_ring.toml cosim --corner CORNER`` on commit 8bdba5c found no
 failure at tt, ss_cold, ss_hot and ff_hot, in about 45 s of CPU time at each corner.
 
+Closed-loop bench
+-----------------
+``benches/logic.py`` closes the PLL around the Verilog-A model of the VCO at tt, with the model's
+parameters from ``model/params/tt.model``. ``make model-params`` writes those files, one for each corner,
+from the model bench's own fit at that corner, and each file names the commit it was fitted on. The logic
+runs in d_cosim from the RTL. Three parts of the loop are stand-ins, chosen so that the bench costs about
+2.5 CPU-minutes:
+
+- a behavioural divide-by-2 in the bench's cosim wrapper (``benches/logic/tulip_pll_bench_cosim.sv``) in
+  place of ``tulip_prescaler``, whose transistors cost about 35 s of CPU for every microsecond of loop;
+- a current source for ``tulip_charge_pump``, with the pump's tt current of 29.7 uA and smooth switching at
+  half of vdd, because the pump's transistors cost about 60 s of CPU a microsecond;
+- the VCO model itself.
+
+The loop filter is ``tulip_loop_filter`` as kit devices. The run with every block as transistors is
+``make pll`` (see the runs kept outside CI).
+
+Each of the three runs starts cold, with the VCO stopped, the filter discharged and vctrl at 0 V. en
+rises at 2 ns and reset is released at 5 ns, as in a power-up. After 4.0 us the ratio word changes in one
+step to a second channel. The runs are 5 then 10, 10 then 5, and 7 then 8. The 1.5 GHz point cannot be set
+with an even N, so ratio 7 (1.4 GHz) stands in for the middle of the band.
+
+The bench counts as failures:
+
+- a divider period (from one feedback edge to the next) that does not hold exactly 2 × ratio VCO edges.
+  Periods are judged once the VCO runs (eight periods in a row under 10 ns), from the third, because
+  the first two after the prescaled reset divide by the reset ratio of 2. After a ratio change they are
+  judged from 60 ns on.
+- a detector pulse that does not start and end on the right input edges within 50 ps, or an input edge
+  that no pulse answers. An edge within 40 ps of the other input's needs no pulse, because the 30 ps
+  output bridge does not pass one that short.
+- a lock not reached in time. Lock is 50 reference cycles in a row, each with exactly 2 × ratio VCO edges
+  and a phase error under 20 ps, beginning within 350 reference cycles of reset and 150 of a ratio change.
+- after lock, any reference cycle with another edge count or without a feedback edge (a cycle slip), and
+  vctrl outside 0.4 to 1.3 V.
+
+The phase error is taken from the VCO edge behind each fall of ``divided``, which is the edge that sets
+the down flop, to the reference edge at its pin. The planted fault ``tests/faults/divider_ratio.patch``
+types the start state of ratio 10 as the one of ratio 9. The loop then settles at 1.8 GHz for the 2.0 GHz
+channel, and the bench counted 511 failures with it (commit 81c8426, applied by hand).
+
+LOGIC_FIGURES
+
 Not done
 --------
-- The self-checking bench around the VCO model (the row logic_bench) waits for the model.
+- The closed-loop bench runs around the model fitted at tt only, from a cold start, and not from vctrl at
+  mid-range or at the clamp, and changes channel at one reference phase.
+- The detector has no designed clear delay, so near lock pulses under about 30 ps do not reach the pump.
+  The phase then wanders within about ±20 ps, which is why the lock criterion is met only just.
 - The design review of this logic (findings L1 to L4) is open: the divider is outrun above 2.24 GHz at
   the slow corner, the detector's clear delay is absent from the RTL, ``ratio`` is synchronised bit by
   bit, and the benches lack a ratio change in operation, an over-range run and a reset with the clock

@@ -15,7 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from tulipring import waveform  # noqa: E402
+import numpy as np  # noqa: E402
+
+from tulipring import fit, pll, waveform  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 STYLE = {"tt": "k-", "ss_cold": "b-", "ss_hot": "r-", "ff_hot": "g-"}
@@ -77,10 +79,61 @@ def start(run, out, commit):
     figure.savefig(out / "start.png", dpi=DPI)
 
 
+def printed(log, pattern):
+    """The groups of the last line of a bench's log that matches pattern."""
+    found = [match.groups() for match in map(re.compile(pattern).search, log.read_text().splitlines()) if match]
+    if not found:
+        raise SystemExit(f"plots: {log} has no line matching {pattern!r}")
+    return found[-1]
+
+
+def pushing(run, out, commit):
+    freqs = np.logspace(5, 9, 200)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        line = (run / "spec" / "model" / corner / "tulip_vco.model").read_text().split()
+        model = {key: float(value) for key, value in (word.split("=") for word in line if "=" in word)}
+        response = [abs(fit.pushing_response(model["push_dc"], model["push_hf"], model["push_tau"], freq))
+                    for freq in freqs]
+        axes.loglog(freqs / 1e6, np.array(response) / 1e6, STYLE[corner], label=corner)
+        static = float(printed(run / "spec" / "push" / corner / "command.log", r"^static_mhz_per_v = (\S+)")[0])
+        tone = float(printed(run / "spec" / "model" / corner / "command.log", r"^pushing at 50 MHz: (\S+) MHz/V")[0])
+        axes.loglog([0.1, 50], [static, tone], STYLE[corner][0] + "o", fillstyle="none")
+    axes.set_xlabel("frequency on vdd33 (MHz)")
+    axes.set_ylabel("pushing (MHz/V)")
+    axes.set_title(f"Pushing from vdd33 at 1.5 GHz: the model (lines) and the transistors (circles,\n"
+                   f"static from push and 50 MHz from the model bench), CI run of {commit}", fontsize=9)
+    axes.grid(True, which="both", color="0.85")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "pushing.png", dpi=DPI)
+
+
+def locking(run, out, commit):
+    data = waveform.read_wrdata(run / "spec" / "logic" / "tt" / "run_5_10.txt")
+    time, level = data["time"], 0.6
+    reference = waveform.crossings(time, data["v(reference)"], level, "rise")
+    counts = pll.count_between(waveform.crossings(time, data["v(clk)"], level, "rise"), reference)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.2), sharex=True)
+    upper.step(reference[:-1] * 1e6, counts * 0.1, "k-", where="post", linewidth=0.8)
+    upper.set_ylabel("clk (GHz)")
+    upper.grid(True, color="0.85")
+    lower.plot(time * 1e6, data["v(vctrl)"], "b-", linewidth=0.8)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    lower.grid(True, color="0.85")
+    upper.set_title(f"PLL around the model at tt: cold start at 1.0 GHz, then 2.0 GHz from 4 us\n"
+                    f"(VCO edges in each 10 ns reference cycle; logic bench, CI run of {commit})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "locking.png", dpi=DPI)
+
+
 def main():
     run, out, commit = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     tuning(run, out, commit)
     start(run, out, commit)
+    pushing(run, out, commit)
+    locking(run, out, commit)
 
 
 if __name__ == "__main__":

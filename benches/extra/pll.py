@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""The PLL with every block as transistors (the drawn core extracted) from a cold start at tt."""
+
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+
+import numpy as np
+
+from tulipring import pll, spice, waveform
+from tulipring.logic import RTL, LogicError, run
+
+ROOT = spice.ROOT
+HARNESS = ROOT / "spice" / "tulip_pll_logic.spice"
+WRAPPER = ROOT / "rtl" / "tulip_pll_cosim.sv"
+EXTRA_CELLS = ["tulip_prescaler", "tulip_charge_pump", "tulip_loop_filter"]
+
+REFERENCE_HZ = 100e6
+PRESCALE = 2
+RATIO = 7
+ENABLE_AT = 2e-9
+RESET_AT = 5e-9
+STOP = 4.5e-6
+LOCK_WITHIN = 350
+LOCK_RUN = 50
+PHASE_LIMIT = 20e-12
+VCTRL_LIMITS = (0.4, 1.3)
+FEEDBACK_LAG = 100e-12
+# the period jitter seen is taken over the last reference cycles of the run
+TAIL_CYCLES = 50
+
+
+def body(corner, program):
+    vdd = corner.vdd
+    period = 1 / REFERENCE_HZ
+    bits = "\n".join(f"vratio{bit} ratio{bit} 0 {vdd if RATIO >> bit & 1 else 0}" for bit in range(4))
+    return f"""
+.include {HARNESS}
+.model tulip_pll_cosim d_cosim simulation="ivlng" sim_args=["{program}"] delay=1p
+vsupply33 supply33 0 {corner.vdd33}
+rsupply33 supply33 vdd33 0.5
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+
+* enable, reference and reset through their source resistance
+venable source_enable 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + 100e-12:.4e} {vdd})
+renable source_enable en 1k
+vreference source_reference 0 pulse(0 {vdd} 3n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})
+rreference source_reference reference 50
+vreset source_reset 0 pwl(0 0 {RESET_AT:.3e} 0 {RESET_AT + 100e-12:.4e} {vdd})
+rreset source_reset reset_n 1k
+{bits}
+
+* the prescaler's input makes up the rest of the clock's 100 fF
+xvco vdd33 vdd 0 vctrl en clk tulip_vco
+cload clk 0 90f
+xprescaler vdd 0 clk prescaled tulip_prescaler
+xlogic vdd 0 reference prescaled reset_n ratio0 ratio1 ratio2 ratio3 up down divided tulip_pll_logic
+xpump vdd33 vdd 0 up down en vctrl tulip_charge_pump
+xfilter vctrl 0 tulip_loop_filter
+.ic v(vctrl)=0 v(xfilter.mid)=0
+
+.control
+set num_threads=1
+set numdgt=12
+save v(clk) v(prescaled) v(reference) v(divided) v(vctrl) v(xvco.vring)
+tran 100p {STOP:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata pll.txt v(clk) v(prescaled) v(reference) v(divided) v(vctrl) v(xvco.vring)
+.endc
+"""
+
+
+def main():
+    began = clock.time()
+    corner = spice.standalone("tt", ROOT / "build" / "extra" / "pll" / "tt")
+    extra = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in EXTRA_CELLS]
+    missing = [str(path) for path in extra if not path.exists()]
+    if missing:
+        raise spice.SimulationError(f"{', '.join(missing)} not built: run make netlists")
+    with open(corner.netlist, "a") as netlist:
+        netlist.write("".join(path.read_text() for path in extra))
+    corner.cells = corner.netlist.read_text()
+    program = corner.folder / "tulip_pll_cosim.vvp"
+    run(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, RTL), str(WRAPPER)],
+        corner.folder / "iverilog.log", timeout=120)
+
+    spice.run(corner, "pll", body(corner, program), f"PLL as transistors from cold at ratio {RATIO}")
+    data = waveform.read_wrdata(corner.folder / "pll.txt")
+    t, level = data["time"], corner.vdd / 2
+    if t[-1] < STOP * 0.999:
+        raise waveform.TruncatedError(f"the run stopped at {t[-1] * 1e9:.1f} ns")
+    reference = waveform.crossings(t, data["v(reference)"], level, "rise")
+    clock_rises = waveform.crossings(t, data["v(clk)"], level, "rise")
+    # the detector's down flop is set on the prescaled edge that ends each divider period
+    prescaled_rises = waveform.crossings(t, data["v(prescaled)"], level, "rise")
+    feedback = pll.feedback_edges(prescaled_rises, waveform.crossings(t, data["v(divided)"], level, "fall"),
+                                  FEEDBACK_LAG)
+
+    target = PRESCALE * RATIO * REFERENCE_HZ
+    segment = pll.Segment(f"cold start at ratio {RATIO}", RATIO, RESET_AT, STOP, LOCK_WITHIN)
+    lock = pll.judge(segment, reference, feedback, clock_rises, t, data["v(vctrl)"], 1 / REFERENCE_HZ,
+                     PRESCALE * RATIO, PHASE_LIMIT, LOCK_RUN, VCTRL_LIMITS)
+    for error in lock.errors[:20]:
+        print(error)
+
+    tail = reference[-TAIL_CYCLES - 1:]
+    edges = clock_rises[(clock_rises >= tail[0]) & (clock_rises <= tail[-1])]
+    periods = np.diff(edges)
+    freq = (edges.size - 1) / (edges[-1] - edges[0])
+    phases = pll.phase_errors(tail, feedback, 1 / REFERENCE_HZ)
+    print(f"target {target / 1e9:.2f} GHz, ratio {RATIO}, reference {REFERENCE_HZ / 1e6:.0f} MHz, "
+          f"run of {STOP * 1e6:.1f} us, {reference.size} reference cycles")
+    if lock.lock_time is not None:
+        print(f"lock after {lock.lock_cycle} reference cycles ({(lock.lock_time - RESET_AT) * 1e6:.2f} us from reset), "
+              f"{LOCK_RUN} cycles in a row with {PRESCALE * RATIO} VCO edges and |phase error| under "
+              f"{PHASE_LIMIT * 1e12:.0f} ps; peak {lock.peak_hz / 1e9:.2f} GHz in a reference cycle")
+    else:
+        print(f"no lock: peak {lock.peak_hz / 1e9:.2f} GHz in a reference cycle")
+    print(f"last {TAIL_CYCLES} reference cycles: clock {freq / 1e9:.6f} GHz ({(freq / target - 1) * 1e6:+.1f} ppm), "
+          f"phase error {np.nanmean(phases) * 1e12:+.1f} ps mean, {np.nanmax(np.abs(phases)) * 1e12:.1f} ps worst, "
+          f"vctrl {np.min(data['v(vctrl)'][t >= tail[0]]):.4f} to {np.max(data['v(vctrl)'][t >= tail[0]]):.4f} V")
+    print(f"period jitter seen over {periods.size} periods: {np.std(periods) * 1e15:.0f} fs rms, "
+          f"{np.ptp(periods) * 1e12:.2f} ps peak to peak (the devices are silent in transient, so this is what "
+          f"the loop and its ripple add, not device noise)")
+    print(f"run took {clock.time() - began:.0f} s")
+    return 1 if lock.errors else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LogicError, spice.SimulationError, waveform.WaveformError) as error:
+        sys.exit(f"pll: {error}")
