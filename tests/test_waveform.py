@@ -9,11 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tulipring.waveform import (  # noqa: E402
     TruncatedError,
     WaveformError,
+    band_density,
     crossings,
     duty_extremes,
     gain_ratio,
+    held_sigma,
     low_end,
     measure_tone,
+    period_jitter,
     read_wrdata,
     time_average,
 )
@@ -268,3 +271,106 @@ def test_time_average_garbled():
     v[3] = np.nan
     with pytest.raises(WaveformError):
         time_average(t, v, 0.0, 1e-9)
+
+
+# period jitter
+
+
+def jittered_ring(spread, drift=0.0, count=300, period=666e-12, seed=3):
+    """A sine whose periods carry white Gaussian jitter of `spread` seconds and a slow exponential drift."""
+    rng = np.random.default_rng(seed)
+    periods = period * (1 + drift * np.exp(-np.arange(count) / 60)) + spread * rng.standard_normal(count)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    t = np.linspace(0, edges[-1], 40 * count)
+    phase = np.interp(t, edges, np.arange(count + 1))
+    return t, 0.5 + 0.4 * np.sin(2 * np.pi * phase), periods
+
+
+def test_period_jitter_known_spread():
+    t, v, periods = jittered_ring(300e-15)
+    jitter = period_jitter(t, v, 0.5, 0.0, t[-1])
+    assert jitter.periods == 299
+    assert jitter.period_s == pytest.approx(666e-12, rel=1e-3)
+    # 299 draws of a 300 fs spread: within 15 % of it, and close to the draws' own deviation
+    assert jitter.rms_s == pytest.approx(300e-15, rel=0.15)
+    assert jitter.rms_s == pytest.approx(np.std(periods[1:]), rel=0.05)
+
+
+def test_period_jitter_removes_drift():
+    t, v, _ = jittered_ring(150e-15, drift=0.01)
+    assert np.std(np.diff(crossings(t, v, 0.5, "rise"))) > 1e-12
+    assert period_jitter(t, v, 0.5, 0.0, t[-1]).rms_s == pytest.approx(150e-15, rel=0.15)
+
+
+def test_period_jitter_quiet():
+    t, v, _ = jittered_ring(0.0)
+    assert period_jitter(t, v, 0.5, 0.0, t[-1]).rms_s < 1e-15
+
+
+def test_period_jitter_too_few_periods():
+    t, v, _ = jittered_ring(300e-15, count=30)
+    with pytest.raises(WaveformError, match="periods"):
+        period_jitter(t, v, 0.5, 0.0, t[-1], min_periods=200)
+    with pytest.raises(WaveformError, match="periods"):
+        period_jitter(t, v, 2.0, 0.0, t[-1])
+
+
+def test_period_jitter_garbled():
+    t, v, _ = jittered_ring(300e-15, count=50)
+    v[100] = np.nan
+    with pytest.raises(WaveformError):
+        period_jitter(t, v, 0.5, 0.0, t[-1])
+    with pytest.raises(WaveformError):
+        period_jitter(t[:-1], v, 0.5, 0.0, t[-1])
+
+
+# noise densities and held random sources
+
+def test_band_density():
+    freq = np.geomspace(1e6, 1e11, 101)
+    # 2 below 1 GHz and 4 above: power weighted per decade over 0.1 to 10 GHz
+    density = np.where(freq < 1e9, 2.0, 4.0)
+    assert band_density(freq, density, 1e8, 1e10) == pytest.approx(np.sqrt(10.0), rel=0.03)
+    assert band_density(freq, np.full(101, 3e-12), 1e8, 1e10) == pytest.approx(3e-12, rel=1e-9)
+
+
+def test_band_density_bad_input():
+    freq = np.geomspace(1e6, 1e11, 11)
+    with pytest.raises(WaveformError, match="point"):
+        band_density(freq, np.ones(11), 2e7, 3e7)
+    with pytest.raises(WaveformError):
+        band_density(freq[::-1], np.ones(11), 1e8, 1e10)
+    with pytest.raises(WaveformError):
+        band_density(freq, -np.ones(11), 1e8, 1e10)
+    garbled = np.ones(11)
+    garbled[4] = np.nan
+    with pytest.raises(WaveformError):
+        band_density(freq, garbled, 1e8, 1e10)
+
+
+def test_held_sigma_matches_spectrum():
+    hold, density = 20e-12, 2e-12
+    sigma = held_sigma(density, hold, 1.5e8, 1.5e10)
+    # the held values' one-sided density, averaged over many records, against the one asked for
+    rng = np.random.default_rng(5)
+    oversample, length, records = 8, 4096, 64
+    step = hold / oversample
+    spectrum = np.zeros(length // 2 + 1)
+    for _ in range(records):
+        values = np.repeat(sigma * rng.standard_normal(length // oversample), oversample)
+        spectrum += 2 * step / length * np.abs(np.fft.rfft(values)) ** 2 / records
+    freq = np.fft.rfftfreq(length, step)
+    inside = (freq >= 1.5e8) & (freq <= 1.5e10)
+    measured = np.sqrt(np.mean(spectrum[inside]))
+    assert measured == pytest.approx(density, rel=0.1)
+    # the droop correction is a few per cent at this hold, no more
+    assert sigma * np.sqrt(2 * hold) == pytest.approx(density, rel=0.08)
+
+
+def test_held_sigma_bad_input():
+    with pytest.raises(ValueError):
+        held_sigma(2e-12, 0.0, 1e8, 1e10)
+    with pytest.raises(ValueError):
+        held_sigma(float("nan"), 20e-12, 1e8, 1e10)
+    with pytest.raises(ValueError):
+        held_sigma(2e-12, 20e-12, 1e10, 1e8)

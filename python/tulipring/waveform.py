@@ -226,3 +226,63 @@ def duty_extremes(f, duty, f_low=1.0e9, f_high=2.0e9):
     if not np.any(inside):
         raise WaveformError(f"no point between {f_low:.4g} and {f_high:.4g} Hz")
     return float(duty[inside].min()), float(duty[inside].max())
+
+
+@dataclass
+class Jitter:
+    rms_s: float
+    period_s: float
+    periods: int
+
+
+def period_jitter(t, v, level, t_start, t_stop, degree=3, min_periods=20):
+    """RMS spread of the periods between rising crossings of `level` in [t_start, t_stop].
+
+    A polynomial in time of `degree` is fitted to the periods and taken out first, because a run that starts
+    from its operating point still drifts while the ring supply settles. The spread counts the fit's degrees
+    of freedom, so a white period sequence gives its own standard deviation.
+    """
+    t, v = _trace(t, v)
+    if not t_start < t_stop:
+        raise ValueError(f"window start {t_start:.4g} s is not before its end {t_stop:.4g} s")
+    rises = crossings(t, v, level, "rise")
+    rises = rises[(rises >= t_start) & (rises <= t_stop)]
+    periods = np.diff(rises)
+    if periods.size < max(min_periods, degree + 2):
+        raise WaveformError(f"{periods.size} periods between {t_start:.4g} and {t_stop:.4g} s, "
+                            f"{max(min_periods, degree + 2)} are needed")
+    middle = (rises[:-1] + rises[1:]) / 2
+    x = (middle - middle.mean()) / np.ptp(middle)
+    residual = periods - np.polyval(np.polyfit(x, periods, degree), x)
+    rms = float(np.sqrt(np.sum(residual ** 2) / (periods.size - degree - 1)))
+    return Jitter(rms, float(np.mean(periods)), int(periods.size))
+
+
+def band_density(freq, density, f_low, f_high):
+    """RMS of a one-sided noise density (per root hertz) over [f_low, f_high], every decade weighted alike."""
+    freq, density = _curve(freq, density)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise WaveformError("frequencies must be positive and increasing")
+    if np.any(density < 0):
+        raise WaveformError("negative noise density")
+    inside = (freq >= f_low) & (freq <= f_high)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"{np.count_nonzero(inside)} point(s) between {f_low:.4g} and {f_high:.4g} Hz, "
+                            "two are needed")
+    log_f = np.log(freq[inside])
+    power = density[inside] ** 2
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(log_f)) / 2 / (log_f[-1] - log_f[0])))
+
+
+def held_sigma(density, hold, f_low, f_high, points=200):
+    """Standard deviation of a random value held for `hold` seconds (ngspice's trrandom) whose one-sided
+    density matches `density` (per root hertz) over [f_low, f_high].
+
+    The held sequence has the one-sided density 2 sigma^2 hold sinc^2(f hold). Its droop is averaged over
+    the band as band_density weighs it, and divided out.
+    """
+    if not (density >= 0 and hold > 0 and 0 < f_low < f_high):
+        raise ValueError(f"bad density {density!r}, hold {hold!r} or band {f_low!r} to {f_high!r}")
+    freq = np.geomspace(f_low, f_high, points)
+    droop = band_density(freq, np.abs(np.sinc(freq * hold)), f_low, f_high)
+    return float(density / droop / np.sqrt(2 * hold))
