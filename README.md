@@ -214,7 +214,7 @@ and mobility spread scales with the whole device's area either way.
 | states | whole VCO released from the eight ring states and from its operating point, at 0.8 and 1.3 V (tt) | stuck |
 | bias | en through the level shifter into tulip_bias, loaded by the error amplifier, from the zero-current state and from a forced dead state | t_start_ns, t_dead_ns, vclamp_v and its settling |
 | clamp | enable at 1.3 V, running and stalled; vctrl at the 3.3 V rail, running, stalled, and stalled over enable; and a disable case | vring_max_v, the peaks of vring and vclamp |
-| jitter | .noise on inverter 2 held at its trip point, and the edge rate of the running ring (an estimate) | rms_fs |
+| jitter | .noise on inverter 2 held at its trip point, and the edge rate of the running ring (an estimate); whole VCO in transient with seeded trrandom current sources on the three ring nodes, sized from .noise with each node's stage at its trip point (a second estimate) | rms_fs (the larger), noise_rms_fs, transient_rms_fs |
 | core | tulip_core alone (its own configuration), vg found so that its main follower holds vring at 1.20 V | f_high_ghz |
 | model | the regulator's operating points, the ring alone, a 20 mV 50 MHz tone and a 10 mV vctrl step on the whole VCO fit the Verilog-A model, which is then run against the whole VCO's tuning curve | err_pct, spur_dbc, and the model's parameters |
 | rail | whole VCO at its operating point, vctrl 0.85 V, vdd33 swept over 0.2 V of its range | dvring_mv_per_v |
