@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""jitter: period jitter at 1.5 GHz, estimated from .noise on the ring's delay cell and from a transient
-run with seeded noise sources on the ring nodes."""
+"""jitter: period jitter at 1.5 GHz, estimated from .noise on the delay cell and from seeded transient noise."""
 
 import math
 import sys
@@ -20,7 +19,7 @@ EDGES_STOP = 80e-9
 HOLD = 20e-12
 SEED = 1
 PERIODS = 200
-NOISE_STOP = EDGES_STOP + (PERIODS + 4) / TARGET
+NOISE_STOP = EDGES_STOP + (PERIODS + 6) / TARGET
 QUIET_START = 50e-9
 BAND = (TARGET / 10, 10 * TARGET)
 # 1 F on vring shorts the regulator's noise at every analysed frequency and leaves its operating point alone
@@ -70,6 +69,7 @@ def node_densities(corner, control, seeds):
     probe there, is the stages' current noise on that node, its loads' gate noise included.
     """
     densities, trips = {}, {}
+    # inverter 2 first, because its trip point also balances the amplifier
     for node in (VM, VP, VO):
         stage, held = NODES[node]
         trip = trips.get(held[0])
@@ -82,10 +82,11 @@ def node_densities(corner, control, seeds):
         data = waveform.read_wrdata(corner.folder / density_file(node))
         freq, density = data["frequency"], data["inoise_spectrum"]
         densities[node] = waveform.band_density(freq, density, *BAND)
-        at = lambda f: float(np.interp(math.log(f), np.log(freq), density))
+        low, high, flicker = np.interp(np.log([BAND[0], BAND[1], 1e6]), np.log(freq), density) * 1e12
+        sigma = waveform.held_sigma(densities[node], HOLD, *BAND)
         print(f"{node}: {stage} held at {trip:.4f} V, {densities[node] * 1e12:.3f} pA/rtHz over the band "
-              f"({at(BAND[0]) * 1e12:.3f} at {BAND[0] / 1e9:.2f} GHz, {at(BAND[1]) * 1e12:.3f} at "
-              f"{BAND[1] / 1e9:.1f} GHz, {at(1e6) * 1e12:.3f} at 1 MHz)")
+              f"({low:.3f} at {BAND[0] / 1e9:.2f} GHz, {high:.3f} at {BAND[1] / 1e9:.1f} GHz, "
+              f"{flicker:.3f} at 1 MHz), source {sigma * 1e6:.4f} uA rms")
     return densities
 
 
