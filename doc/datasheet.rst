@@ -300,8 +300,8 @@ trip point and vring shorted for noise, so the regulator's noise is left out. Th
 probe on the node is then the stages' current noise there, 0.9 to 3.3 pA/√Hz over the corners, and it
 varies by less than 30 % from 0.15 to 15 GHz. The run settles for 80 ns without noise and then measures
 about 200 periods with it, and the period spread of its quiet part (16 to 66 fs) is subtracted in
-quadrature. This estimate gives 324 fs at tt, 168 fs at ss_cold, 321 fs at ss_hot and 483 fs at ff_hot
-(``signoff sim`` of commit 1cb7602). So the ring's own device noise exceeds the 300 fs goal at tt, ss_hot
+quadrature. This estimate gives 328 fs at tt, 168 fs at ss_cold, 324 fs at ss_hot and 487 fs at ff_hot
+(``signoff sim`` of commit 8061756). So the ring's own device noise exceeds the 300 fs goal at tt, ss_hot
 and ff_hot even without the regulator, at tt and ss_hot by less than the 5 % statistical spread of 200
 periods. The bench reports the larger of its two estimates as rms_fs.
 
