@@ -113,6 +113,7 @@ def main():
     # kick's corners fall on the sources' breakpoints and leave time points closer than 11 digits resolve.
     probes = "v(xvco.xcore.vm) v(xvco.vring)"
     body = vco.kick() + vco.fixture(corner, f"{control:.5f}") + noise_sources(densities) + f"""
+.option reltol=1e-4
 .control
 set num_threads=1
 setseed {SEED}

@@ -164,8 +164,9 @@ def twin_run(corner, control, name):
         circuit = lambda level: vco.fixture(corner, level)
         source = f"pwl(0 {control:.5f} {STEP_AT:.4e} {control:.5f} {STEP_AT + 1e-10:.4e} {control + STEP:.5f})"
         stop = STEP_STOP
-    body = vco.kick() + circuit(source) + save(name, ["v(clk)", "v(vdd33)", "v(xvco.vring)", "v(xvco.xcore.vm)"],
-                                                stop)
+    # the tone moves the frequency by about 0.1 %, so these runs keep the tighter tolerance
+    body = vco.kick() + circuit(source) + ".option reltol=1e-4\n" + \
+        save(name, ["v(clk)", "v(vdd33)", "v(xvco.vring)", "v(xvco.xcore.vm)"], stop)
     spice.run(corner, name, body, f"{name} run", seeds=vco.seeds(corner, f"{control:.5f}", circuit))
     return waveform.read_wrdata(corner.folder / f"{name}.txt")
 

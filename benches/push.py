@@ -19,13 +19,15 @@ RAIL = (3.0, 3.6)
 # within one run left a tail of hundreds of uV for over 100 ns (the regulator's slow pole)
 STOP = 120e-9
 WINDOW = 20e-9
+# the levels differ by about 0.03 % in frequency, so they keep the tighter tolerance
+PRECISE = ".option reltol=1e-4\n"
 
 
 def level(corner, name, control, vdd33):
     """Ring frequency, vring and power over the last WINDOW of a run at one vdd33 level."""
     circuit = lambda vctrl: vco.fixture(corner, vctrl, vdd33=f"{vdd33:.4f}")
     # the operating point at the control level settles far sooner than a fall from 1.3 V
-    body = vco.kick() + circuit(f"{control:.5f}") + vco.transient(STOP, name)
+    body = vco.kick() + circuit(f"{control:.5f}") + PRECISE + vco.transient(STOP, name)
     spice.run(corner, name, body, f"push vdd33 {vdd33:.2f} V", seeds=vco.seeds(corner, f"{control:.5f}", circuit))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     time = data["time"]
