@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""pump: the charge pump's up and down currents against out, their mismatch, its leakage, the net charge of a
-simultaneous short up and down pulse and of enable and disable, and the loop filter's bandwidth and phase margin."""
+"""pump: the charge pump's currents, mismatch, leakage, pulse charges, enable charge, supply power and loop."""
 
 import sys
 from pathlib import Path
@@ -16,8 +15,15 @@ LEVELS = (0.5, 0.85, 1.2)
 MATCHED = (0.5, 1.2)
 SWEEP = (0.3, 1.5, 0.05)
 LEAK = (0.4, 1.3, 0.1)
+# pulse width between the half-height points
 PULSE = 150e-12
 EDGE = 30e-12
+# where each pulse of a transient starts, and how long its charge is integrated
+PAIR, LONE_UP, LONE_DOWN = 2e-9, 7e-9, 12e-9
+WINDOW = 5e-9
+DISABLE, ENABLE, END = 17e-9, 30e-9, 45e-9
+# drains of the lv pull-downs in the level shifters, which a cascode holds below vdd
+LV_NODES = ("xpump.ufoota", "xpump.ufootb", "xpump.dfoota", "xpump.dfootb")
 # the loop the filter is sized for
 KVCO = (3e9, 5e9)
 RATIO = (10, 20)
@@ -56,36 +62,60 @@ wrdata {name}.txt v(out) iout
     return data["v(out)"], data["iout"]
 
 
-def pulse(vdd, start, width):
-    return (f"pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} {vdd} {start + EDGE + width:.4e} {vdd} "
-            f"{start + 2 * EDGE + width:.4e} 0)")
+def pulse(vdd, starts):
+    """PWL pulses, PULSE wide at half height, one from each start."""
+    points = ["0 0"]
+    for start in starts:
+        top = start + PULSE
+        points += [f"{start:.4e} 0", f"{start + EDGE:.4e} {vdd}", f"{top:.4e} {vdd}", f"{top + EDGE:.4e} 0"]
+    return f"pwl({' '.join(points)})"
 
 
-def transient(corner):
-    """A simultaneous 150 ps up and down pulse at 5 ns; enable falls at 20 ns and rises at 35 ns."""
+def transient(corner, level, enable_steps):
+    """Pair, lone up and lone down pulses with out held at level; optionally disable and enable."""
     vdd = corner.vdd
-    enable = f"pwl(0 {vdd} 20n {vdd} {20e-9 + EDGE:.4e} 0 35n 0 {35e-9 + EDGE:.4e} {vdd})"
-    body = cells(corner, pulse(vdd, 5e-9, PULSE), pulse(vdd, 5e-9, PULSE), enable) + """
-vout out 0 0.85
+    end = END if enable_steps else LONE_DOWN + WINDOW
+    enable = (f"pwl(0 {vdd} {DISABLE:.4e} {vdd} {DISABLE + EDGE:.4e} 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {vdd})"
+              if enable_steps else vdd)
+    up = pulse(vdd, (PAIR, LONE_UP))
+    down = pulse(vdd, (PAIR, LONE_DOWN))
+    name = f"pulse{round(level * 100):03d}"
+    settle = 0.5e-9
+    windows = {key: (start - settle, start - settle + WINDOW)
+               for key, start in (("q_pair", PAIR), ("q_up", LONE_UP), ("q_down", LONE_DOWN))}
+    if enable_steps:
+        windows.update(q_disable=(DISABLE - settle, ENABLE - settle), q_enable=(ENABLE - settle, END))
+    measures = "".join(f"meas tran {key} integ iout from={start:.4e} to={stop:.4e}\n"
+                       for key, (start, stop) in windows.items())
+    stress = " ".join(f"v({node})" for node in LV_NODES)
+    body = cells(corner, up, down, enable) + f"""
+vout out 0 {level}
 .control
 set num_threads=1
-tran 2p 50n
+tran 2p {end:.4e}
 let iout = i(vout)
-meas tran q_pair integ iout from=4.5n to=19.5n
-meas tran q_disable integ iout from=19.5n to=34.5n
-meas tran q_enable integ iout from=34.5n to=50n
-echo "measured q_pair $&q_pair q_disable $&q_disable q_enable $&q_enable"
+{measures}meas tran i33 avg i(vsupply33) from=0.5n to=1.5n
+meas tran i12 avg i(vsupply) from=0.5n to=1.5n
+echo "measured {' '.join(f'{key} $&{key}' for key in windows)} i33 $&i33 i12 $&i12"
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.txt iout v(up) v(down) v(en)
+wrdata {name}.txt iout v(up) v(down) v(en) {stress}
 .endc
 """
-    output = spice.run(corner, "pulse", body, "pump pulse and enable")
+    # at ss_cold the operating point with out at 0.85 V needs the one at 0.4 V as a start
+    seed = cells(corner, 0, 0, vdd) + "vout out 0 0.4\n"
+    output = spice.run(corner, name, body, f"pump pulses at out {level} V", seeds=(seed,))
     line = [text for text in output.splitlines() if text.startswith("measured q_pair")]
     if not line:
-        raise spice.SimulationError("pulse: a charge measurement failed")
+        raise spice.SimulationError(f"{name}: a charge measurement failed")
     fields = line[-1].split()
-    return {fields[index]: float(fields[index + 1]) for index in range(1, len(fields), 2)}
+    try:
+        values = {fields[index]: float(fields[index + 1]) for index in range(1, len(fields), 2)}
+    except (ValueError, IndexError):
+        raise spice.SimulationError(f"{name}: a measurement failed: {line[-1]}") from None
+    data = waveform.read_wrdata(corner.folder / f"{name}.txt")
+    values["lv_max"] = max(float(np.max(data[f"v({node})"])) for node in LV_NODES)
+    return values
 
 
 def filter_impedance(corner):
@@ -154,14 +184,44 @@ def main():
           f"positive) at out {leak_out[k]:.2f} V")
     print(f"leak_na = {abs(leak[k]) * 1e9:.4g}")
 
-    charges = transient(corner)
     # iout is current from out into the holding source, so its integral is the charge the pump put into out
-    print(f"simultaneous {PULSE * 1e12:.0f} ps up and down pulses at out 0.85 V: {charges['q_pair'] * 1e15:+.3f} fC "
-          f"into out (negative: down carries more)")
-    print(f"net_charge_fc = {charges['q_pair'] * 1e15:.4f}")
-    print(f"disable, both inputs low: {charges['q_disable'] * 1e15:+.3f} fC into out; enable: "
-          f"{charges['q_enable'] * 1e15:+.3f} fC")
-    print(f"enable_charge_fc = {max(abs(charges['q_disable']), abs(charges['q_enable'])) * 1e15:.4f}")
+    print(f"pulses {PULSE * 1e12:.0f} ps wide at half height, {EDGE * 1e12:.0f} ps edges; charge into out over "
+          f"{WINDOW * 1e9:.0f} ns from each pulse; ideal charge is the current at that out times {PULSE * 1e12:.0f} ps")
+    worst_pair, ratios, lv_max = 0.0, [], 0.0
+    for level in LEVELS:
+        charges = transient(corner, level, level == 0.85)
+        k = int(np.argmin(np.abs(vout - level)))
+        ideal_up, ideal_down = up[k] * PULSE, down[k] * PULSE
+        ratio_up, ratio_down = charges["q_up"] / ideal_up, -charges["q_down"] / ideal_down
+        ratios += [ratio_up, ratio_down]
+        lv_max = max(lv_max, charges["lv_max"])
+        if abs(charges["q_pair"]) > abs(worst_pair):
+            worst_pair = charges["q_pair"]
+        label = names[level]
+        print(f"out {level} V: lone up {charges['q_up'] * 1e15:+.3f} fC ({100 * ratio_up:.1f} % of ideal), "
+              f"lone down {charges['q_down'] * 1e15:+.3f} fC ({100 * ratio_down:.1f} % of ideal), "
+              f"simultaneous pair {charges['q_pair'] * 1e15:+.3f} fC")
+        print(f"q_up_{label}_fc = {charges['q_up'] * 1e15:.4f}")
+        print(f"q_down_{label}_fc = {charges['q_down'] * 1e15:.4f}")
+        print(f"net_charge_{label}_fc = {charges['q_pair'] * 1e15:.4f}")
+        if level == 0.85:
+            enabled = charges
+    print(f"net_charge_fc = {worst_pair * 1e15:.4f}")
+    print(f"lone_ratio_min = {min(ratios):.4f}")
+    print(f"lone_ratio_max = {max(ratios):.4f}")
+    print(f"out 0.85 V, both inputs low: disable {enabled['q_disable'] * 1e15:+.3f} fC into out, "
+          f"enable {enabled['q_enable'] * 1e15:+.3f} fC")
+    print(f"enable_charge_fc = {max(abs(enabled['q_disable']), abs(enabled['q_enable'])) * 1e15:.4f}")
+    print(f"highest drain of an lv pull-down over the pulses: {lv_max:.3f} V")
+    print(f"lv_drain_max_v = {lv_max:.4f}")
+
+    # supply sources report the current flowing into their positive node, so idle draw is negative
+    i33, i12 = -enabled["i33"], -enabled["i12"]
+    power = corner.vdd33 * i33 + corner.vdd * i12
+    print(f"idle supply, out 0.85 V, both inputs low: vdd33 {i33 * 1e6:.2f} uA, vdd {i12 * 1e6:.3f} uA, "
+          f"{power * 1e3:.3f} mW")
+    print(f"i_vdd33_ua = {i33 * 1e6:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
 
     current = float(np.interp(0.85, vout, (up + down) / 2))
     frequency, impedance = filter_impedance(corner)
