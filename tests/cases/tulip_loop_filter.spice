@@ -1,4 +1,4 @@
-* made by xschem 3.4.7 (make netlists) from xschem/tulip_loop_filter.sch of commit df9a5b3
+* made by xschem 3.4.7 (make netlists) from xschem/tulip_loop_filter.sch of commit 0bc61f2
 .subckt tulip_loop_filter vctrl vss
 *.PININFO vctrl:B vss:B
 XR1 vctrl mid vss rppd w=2e-6 l=24e-6 m=1 b=0
