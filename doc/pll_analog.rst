@@ -104,7 +104,8 @@ loop bandwidth (MHz)                2.3-6.5   2.0-5.5   2.0-5.6   2.7-7.5
 least phase margin (deg)            56.4      56.4      56.1      55.7
 ==================================  ========  ========  ========  ========
 
-The bench takes about 30 s of CPU a corner. The ``vdd`` supply carries only leakage at rest.
+The bench takes about 30 s of CPU a corner. The ``vdd`` supply carries only leakage at rest. Leakage reads
+0.016 nA at every corner, so the switches themselves leak less than that.
 
 Open
 ----

@@ -7,8 +7,7 @@ E {}
 T {input buffers (vdd)} -40 -530 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=Mup1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=Mup1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4u/2u: 1 kOhm from the detector
-still gives a 10 ps edge} 100 -260 0 0 0.22 0.22 {}
+T {4u/2u: drives both chains} 100 -260 0 0 0.22 0.22 {}
 N 20 -210 20 -420 {}
 N -20 -180 -40 -180 {}
 C {lab_pin.sym} -40 -180 0 0 {name=l1 sig_type=std_logic lab=up}
@@ -329,10 +328,10 @@ T {up level shifter} 8600 -530 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8640 -260 0 0 {name=Mupa l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8640 0 0 0 {name=Mucasa l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8640 260 0 0 {name=Mula l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.6u/0.4u: weak, the cascoded
-pull-downs win within 50 ps} 8740 -340 0 0 0.22 0.22 {}
+T {0.6u/0.4u: weak, so the cascoded
+pull-downs win} 8740 -340 0 0 0.22 0.22 {}
 T {8u hv cascode: fast fall, and keeps
-the lv pull-down's drain under 1.25 V} 8740 -80 0 0 0.22 0.22 {}
+the lv pull-down's drain under 1.3 V} 8740 -80 0 0 0.22 0.22 {}
 T {lv pull-down: full drive from 1.08 V} 8740 180 0 0 0.22 0.22 {}
 N 8660 -290 8660 -420 {}
 N 8620 -260 8600 -260 {}
@@ -663,4 +662,4 @@ C {lab_pin.sym} -400 -60 0 1 {name=l140 sig_type=std_logic lab=out}
 T {tulip_charge_pump: current steering, sources always on} -500 -900 0 0 0.4 0.4 {}
 T {Each source is steered to out or to dump, which a follower holds at out, so its own node stays put when it switches.} -500 -850 0 0 0.22 0.22 {}
 T {Both paths use the same switch (hv NMOS in triode, gate 0 to vdd33) behind the same level shifter, so their delays and edges match.} -500 -820 0 0 0.22 0.22 {}
-T {About 30 uA at tt. lv devices are the input buffers on vdd and the cascoded pull-downs, whose drains stay under 1.25 V.} -500 -790 0 0 0.22 0.22 {}
+T {About 30 uA at tt. lv devices are the input buffers on vdd and the cascoded pull-downs, whose drains stay under 1.3 V.} -500 -790 0 0 0.22 0.22 {}
