@@ -23,14 +23,16 @@ RESET_AT = 5e-9
 
 # Each run starts cold (VCO stopped, filter discharged, vctrl at 0 V), locks, and is then moved to a
 # second channel: (first ratio, second ratio, time of the change, end of the run).
-RUNS = [(5, 10, 4.0e-6, 6.5e-6), (10, 5, 4.0e-6, 6.5e-6), (7, 8, 4.0e-6, 6.0e-6)]
+RUNS = [(5, 10, 7.0e-6, 10.0e-6), (10, 5, 7.0e-6, 10.0e-6), (7, 8, 7.0e-6, 9.5e-6)]
 
-# A cold start slews vctrl across the 52 pF filter at the pump's 30 uA, about 1.7 us for 1 V, and then
-# settles; a change of channel slews at most 0.3 V.
-COLD_LOCK_CYCLES = 350
-CHANGE_LOCK_CYCLES = 150
+# A cold start slews vctrl across the 93 pF filter at the pump's 21 uA, about 4 us to the top channel, and
+# then settles; a change of channel slews at most 0.15 V.
+COLD_LOCK_CYCLES = 650
+CHANGE_LOCK_CYCLES = 300
 LOCK_RUN = 50
-PHASE_LIMIT = 20e-12
+# The RTL clears the detector in zero time, so a pulse under about 25 ps does not reach the pump, and the
+# loop can rest up to 25 ps off (finding L2, open). Lock takes 50 ps until the clear has its designed delay.
+PHASE_LIMIT = 50e-12
 VCTRL_LIMITS = (0.4, 1.3)
 # the new ratio passes two reference registers, the table and two prescaled registers before it counts
 CHANGE_SETTLE = 6 / REFERENCE_HZ
@@ -47,7 +49,7 @@ FEEDBACK_LAG = 100e-12
 
 # The pump, a current source with the transistor pump's tt current (pump bench), whose transistors cost
 # some 60 s of CPU a microsecond here; doc/runs.rst has the closed loop with every block as transistors.
-PUMP_CURRENT = 29.7e-6
+PUMP_CURRENT = 21.3e-6
 
 
 def body(corner, program, parameters, first, second, change, stop):

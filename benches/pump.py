@@ -24,9 +24,13 @@ WINDOW = 5e-9
 DISABLE, ENABLE, END = 17e-9, 30e-9, 45e-9
 # drains of the lv pull-downs in the level shifters, which a cascode holds below vdd
 LV_NODES = ("xpump.ufoota", "xpump.ufootb", "xpump.dfoota", "xpump.dfootb")
-# the loop the filter is sized for
-KVCO = (3e9, 5e9)
+# the loop the filter is sized for: the band's least and greatest control gain over the four corners (the
+# model fits of make model-params), the feedback ratios, the regulator's pole with the slow tail that a
+# 600 ns run at tt showed (about a fifth of the step at 14 ns), and the detector's sampling delay of T/2
+KVCO = (5.2e9, 7.6e9)
 RATIO = (10, 20)
+REGULATOR = ((0.8, 5e-9), (0.2, 14e-9))
+DELAY = 5e-9
 
 
 def cells(corner, up, down, enable):
@@ -57,7 +61,10 @@ set wr_vecnames
 wrdata {name}.txt v(out) iout
 .endc
 """
-    spice.run(corner, name, body, f"pump {name}")
+    # at ss_cold the latches' operating point can fail with an input high, so it is then taken from the
+    # node voltages of the idle pump's
+    idle = cells(corner, 0, 0, corner.vdd) + "vout out 0 0.85\n"
+    spice.run(corner, name, body, f"pump {name}", seeds=(idle,))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
     return data["v(out)"], data["iout"]
 
@@ -138,8 +145,10 @@ wrdata filter.txt zr zi
 
 
 def crossover(frequency, impedance, current, kvco, ratio):
-    """Unity-gain frequency and phase margin of Icp Kvco Z / (N s)."""
-    gain = current * kvco * impedance / (ratio * 2j * np.pi * frequency)
+    """Unity-gain frequency and phase margin of Icp Kvco Z H exp(-s T/2) / (N s)."""
+    s = 2j * np.pi * frequency
+    regulator = sum(share / (1 + s * tau) for share, tau in REGULATOR)
+    gain = current * kvco * impedance * regulator * np.exp(-s * DELAY) / (ratio * s)
     below = np.nonzero(np.abs(gain) < 1)[0]
     if not len(below) or below[0] == 0:
         raise spice.SimulationError("the loop gain does not cross unity inside the filter sweep")
@@ -228,14 +237,15 @@ def main():
     total = float(1 / (2 * np.pi * frequency[0] * -impedance[0].imag))
     print(f"filter: about {total * 1e12:.1f} pF at {frequency[0] / 1e3:.0f} kHz; pump current {current * 1e6:.2f} uA "
           f"(mean of up and down at 0.85 V)")
-    print("loop gain Icp Kvco Z(s) / (N s) with the simulated filter impedance:")
+    print("loop gain Icp Kvco Z(s) H(s) exp(-s T/2) / (N s) with the simulated filter impedance, the regulator's "
+          "response H and the detector's delay T/2:")
     worst_margin, bands = 180.0, []
     for kvco in KVCO:
         for ratio in RATIO:
             fc, margin = crossover(frequency, impedance, current, kvco, ratio)
             worst_margin = min(worst_margin, margin)
             bands.append(fc)
-            print(f"  Kvco {kvco / 1e9:.0f} GHz/V, N {ratio}: bandwidth {fc / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
+            print(f"  Kvco {kvco / 1e9:.1f} GHz/V, N {ratio}: bandwidth {fc / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
     print(f"loop_bw_min_mhz = {min(bands) / 1e6:.3f}")
     print(f"loop_bw_max_mhz = {max(bands) / 1e6:.3f}")
     print(f"loop_pm_min_deg = {worst_margin:.2f}")

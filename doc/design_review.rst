@@ -347,9 +347,11 @@ prescaler at low frequency, or the ranges at tt and ff_hot.
        outputs about 0.55 ns at the slow corner. Near lock the RTL loop shows a 20 ps ``up`` pulse and no
        ``down``, which hides the overlap and the charge pump's mismatch.
      - risks
-     - Open. The clear delay becomes an explicit chain with a minimum-delay constraint and a reported
-       minimum pulse, carried into the closed-loop bench.
-     - Not covered yet; listed in ``signoff/pending`` (pll_logic).
+     - Partly. The closed-loop bench compiles the detector with ``TULIP_CLEAR_DELAY`` at the routed
+       0.55 ns, so both outputs pulse near lock there. The design itself still has no delay chain with a
+       minimum-delay constraint and a reported minimum pulse.
+     - ``logic`` (both pulses required once the delay is in); the chain is listed in ``signoff/pending``
+       (pll_logic).
    * - L3
      - ``ratio`` is synchronised bit by bit, so a change such as 7 to 8 can be sampled for one reference
        cycle as 0 or 15, and one divided period then lasts up to 15 prescaled cycles.
@@ -361,7 +363,103 @@ prescaler at low frequency, or the ranges at tt and ff_hot.
      - No bench changes ``ratio`` while running, runs the logic above 2.0 GHz, or releases reset with the
        prescaled clock stopped, and the reset test runs the RTL only.
      - risks
-     - Open for the cases. The reviewer also took the planted logic fault for a hand run only; it is a
-       ``[[fault]]`` entry (tests/faults/divider_reset.patch, failing logic_reset) that every whole run
-       applies.
-     - ``reset`` and the fault entry; the missing cases are listed in ``signoff/pending`` (pll_logic).
+     - Partly. The closed-loop bench changes ``ratio`` while running (5 to 10, 10 to 5, 7 to 8). The
+       reviewer also took the planted logic fault for a hand run only; it is a ``[[fault]]`` entry
+       (tests/faults/divider_reset.patch, failing logic_reset) that every whole run applies, and a second
+       one (tests/faults/divider_ratio.patch) fails logic_bench.
+     - ``reset``, ``logic`` and the fault entries; the over-range run and the reset with the clock
+       stopped are listed in ``signoff/pending`` (pll_logic).
+
+Review of the PLL around the VCO
+--------------------------------
+
+The plan for the charge pump, the loop filter and the checks of the closed loop was reviewed after the
+first cuts were built, by a reviewer who had only the specification and the plan. The reviewer worked the
+loop's margins with the regulator's pole and tail and the detector's sampling delay, a time-domain model
+of the loop of its own, the divider's LFSR states, a level shifter of its own sizing in the kit, and the
+CPU time of a stand-in ring. Its ss and ff tuning curves were shaped to the plan's text, so its figures at
+those corners are indicative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - The PLL is run as transistors only at tt and outside CI, the pump bench only prints, and the
+       pump's dump follower has no stability check. A PLL of the whole VCO as transistors costs about
+       0.3 to 2 hours a corner.
+     - blocks
+     - Partly. The pump's mismatch, leakage and loop margin are rows of the project's own at every
+       corner. The PLL with every block as transistors stays a make target (``make pll``), because the
+       specification asks for it over a few hundred reference cycles, which costs far more than CI has.
+       The dump follower's stability is not shown.
+     - ``pump`` (rows pump_mismatch, pump_leakage, pump_loop_margin), ``make pll`` in ``doc/runs.rst``;
+       the follower is listed in ``signoff/pending`` (pll_analog).
+   * - P2
+     - The filter was sized for 3 to 5 GHz/V, while the band's control gain is 5.2 to 7.6 GHz/V over the
+       corners. With the regulator's pole and tail and the detector's delay, the first filter (3.2 kOhm,
+       48 pF, 3.75 pF at 30 uA) leaves 24 degrees at tt with N = 10 and 12 degrees at worst.
+     - risks
+     - Fixed. The pump runs at about 20 uA and the filter is 2.0 kOhm, 90 pF and 3 pF, sized on a grid
+       for the worst case over the pump's current at the corners, 5.2 and 7.6 GHz/V and N 10 and 20.
+     - ``pump`` prints the margin from the simulated filter at each corner (row pump_loop_margin, 45
+       degrees at least).
+   * - P3
+     - The closed-loop bench's lock limits (350 cycles from reset, 150 after a change) had no margin:
+       the reviewer's model locked 5 to 10 in 148 cycles and from cold at ss in 401.
+     - risks
+     - Fixed. The limits are 650 and 300 cycles for the slower filter, and the bench prints each lock's
+       count against them.
+     - ``logic``.
+   * - P4
+     - The ratio crosses into the reference domain bit by bit and its start state into the prescaled
+       domain bit by bit, so old and new bits can mix, and 14 of the LFSR's 15 end states let some pair of
+       start states mix to the stuck all-zero state.
+     - risks
+     - Open (as L3). The end detect ignores the top bit, so the all-zero state reloads at the next clock
+       in this design, which the reviewer did not know; a single synchronised load request is still the
+       better fix.
+     - Listed in ``signoff/pending`` (pll_logic).
+   * - P5
+     - Nothing stops the VCO running faster than the divider counts (2.24 GHz at the slow corner), for
+       example after a re-enable with vctrl high, since the filter floats while en is low.
+     - risks
+     - Open (as L1).
+     - Listed in ``signoff/pending`` (pll_logic).
+   * - P6
+     - Only the up path needs a level shifter in a simple pump, and a slow shifter loses pulse width on
+       one side, which becomes a static phase offset.
+     - risks
+     - Partly. The steering pump shifts both paths through the same circuit, so their delays match.
+       Its latch does not flip within a 150 ps pulse, and a simultaneous 150 ps pair at out = 0.5 V nets
+       1.7 to 1.9 fC against an aim of 0.5 fC.
+     - ``pump`` prints the lone and paired charges at 0.5, 0.85 and 1.2 V; the miss is listed in
+       ``signoff/pending`` (pll_analog).
+   * - P7
+     - Measured from the VCO edge, the phase error of a transistor loop includes the prescaler's delay,
+       and the RTL's immediate clear gives pulses as short as the phase error, which a smooth pump does
+       not pass, so the loop wanders in a dead zone near 20 ps.
+     - risks
+     - Fixed in the closed-loop bench, which gives the clear its routed delay, so both pulses are at
+       least 0.55 ns wide. ``make pll`` takes the phase from the prescaled edge that sets the down flop
+       and prints the mean offset apart from the spread.
+     - ``logic``, ``make pll``.
+   * - P8
+     - The stand-ins of the closed-loop bench (a current source for the pump, a behavioural divide-by-2,
+       a model with one regulator pole) hide the pump's charge errors, the prescaler's input limit and
+       the regulator's slow tail.
+     - risks
+     - Kept for CPU time, and said in ``doc/logic.rst``. The run with every block as transistors is
+       ``make pll``. The model's regulator tail is part of the open work on the model.
+     - ``make pll``; listed in ``signoff/pending`` (pll_logic, model).
+   * - P9
+     - Ratios 6 and 9 are never set in the closed-loop bench, so a typo in their start states would pass.
+     - margin
+     - Already covered. ``tests/divider_tb.sv`` runs the divider at all 16 ratios in Icarus and checks
+       each period.
+     - ``make test`` (tests/test_logic.py).

@@ -111,6 +111,18 @@ def test_lock_is_found_where_the_phase_settles():
     assert lock.peak_hz == pytest.approx(1.0e9)
 
 
+def test_lock_holds_when_the_phase_error_changes_sign():
+    reference, feedback, clock, time, vctrl = locked_run(offset=5 * PS)
+    # the feedback edge, and every VCO edge with it, falls 5 ps before or after the reference in turn
+    flip = np.where(np.arange(reference.size) % 2 == 0, 0.0, -10 * PS)
+    feedback = feedback + np.where(np.arange(reference.size) >= 80, flip, 0.0)
+    clock = np.concatenate([np.linspace(start, end, 10, endpoint=False)
+                            for start, end in zip(feedback[:-1], feedback[1:])] + [feedback[-1:]])
+    lock = pll.judge(segment(), reference, feedback, clock, time, vctrl, REFERENCE, 10, 20 * PS, 50, (0.4, 1.3))
+    assert lock.errors == []
+    assert lock.lock_cycle == 80
+
+
 def test_lock_too_late_and_phase_too_large_fail():
     reference, feedback, clock, time, vctrl = locked_run()
     late = pll.judge(segment(lock_within=60), reference, feedback, clock, time, vctrl, REFERENCE, 10, 20 * PS, 50,

@@ -164,10 +164,10 @@ N -60 420 4220 420 {}
 C {lab_pin.sym} -60 420 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {reference and cascode biases} 4800 -530 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4840 -260 0 0 {name=Mref l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 4860 0 0 0 {name=Rref w=0.5e-6 l=270e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4860 0 0 0 {name=Rref w=0.5e-6 l=405e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4840 260 0 0 {name=Men l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {8u/2u diode: sets pbias} 4940 -340 0 0 0.22 0.22 {}
-T {rppd 0.5u x 270u: 15 uA at tt,
+T {rppd 0.5u x 405u: 10 uA at tt,
 rises with vdd33} 4940 -80 0 0 0.22 0.22 {}
 T {en low opens the reference} 4940 180 0 0 0.22 0.22 {}
 N 4860 -290 4860 -420 {}
@@ -502,7 +502,7 @@ T {up source and down sink, steered to out or dump} 13080 -530 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 13120 -260 0 0 {name=Msource l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 13120 0 0 0 {name=Mpc l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 13120 260 0 0 {name=Muo l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {16u/2u: twice XMref, 30 uA at tt} 13220 -340 0 0 0.22 0.22 {}
+T {16u/2u: twice XMref, 20 uA at tt} 13220 -340 0 0 0.22 0.22 {}
 T {cascode: the current holds over out
 0.3 to 1.5 V} 13220 -80 0 0 0.22 0.22 {}
 T {hv NMOS switch in triode, gate 0 to
@@ -583,7 +583,7 @@ T {dump follower} 15320 -530 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 15360 -260 0 0 {name=Mtail l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 15360 0 0 0 {name=Minp l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 15360 260 0 0 {name=Mload l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {30 uA: the follower sources a whole
+T {20 uA: the follower sources a whole
 down current while up is high} 15460 -340 0 0 0.22 0.22 {}
 T {PMOS pair: input range down to 0.3 V} 15460 -80 0 0 0.22 0.22 {}
 T {2u/2u mirror} 15460 180 0 0 0.22 0.22 {}
@@ -662,4 +662,4 @@ C {lab_pin.sym} -400 -60 0 1 {name=l140 sig_type=std_logic lab=out}
 T {tulip_charge_pump: current steering, sources always on} -500 -900 0 0 0.4 0.4 {}
 T {Each source is steered to out or to dump, which a follower holds at out, so its own node stays put when it switches.} -500 -850 0 0 0.22 0.22 {}
 T {Both paths use the same switch (hv NMOS in triode, gate 0 to vdd33) behind the same level shifter, so their delays and edges match.} -500 -820 0 0 0.22 0.22 {}
-T {About 30 uA at tt. lv devices are the input buffers on vdd and the cascoded pull-downs, whose drains stay under 1.3 V.} -500 -790 0 0 0.22 0.22 {}
+T {About 20 uA at tt. lv devices are the input buffers on vdd and the cascoded pull-downs, whose drains stay under 1.3 V.} -500 -790 0 0 0.22 0.22 {}

@@ -102,7 +102,7 @@ def phase_errors(reference, feedback, period):
 def judge(segment, reference, feedback, clock_rises, time, vctrl, period, expected, phase_limit, run_cycles,
           vctrl_limits):
     """Lock of one segment: the first of `run_cycles` consecutive reference cycles, each with `expected`
-    VCO edges and |phase error| under phase_limit, must begin within segment.lock_within cycles of the
+    VCO edges (counted from half a VCO period before its reference edge) and |phase error| under phase_limit, must begin within segment.lock_within cycles of the
     segment's start. From there on every cycle keeps `expected` edges and a feedback edge, and vctrl stays
     within vctrl_limits."""
     reference = rising("reference", reference)
@@ -110,7 +110,9 @@ def judge(segment, reference, feedback, clock_rises, time, vctrl, period, expect
     if inside.size < run_cycles + 1:
         raise WaveformError(f"{segment.name}: {inside.size} reference edges from {segment.start * 1e9:.0f} to "
                             f"{segment.stop * 1e9:.0f} ns")
-    counts = count_between(clock_rises, inside)
+    # edges are counted from half a VCO period before each reference edge, so that a locked VCO edge that
+    # sits a few ps either side of the reference edge is counted once
+    counts = count_between(clock_rises, inside - period / (2 * expected))
     phases = phase_errors(inside, feedback, period)[:-1]
     good = (counts == expected) & (np.abs(np.nan_to_num(phases, nan=np.inf)) < phase_limit)
     result = Lock(cycles=good.size, peak_hz=float(np.max(counts)) / period)

@@ -1,4 +1,4 @@
-* made by xschem 3.4.7 (make netlists) from xschem/tulip_charge_pump.sch of commit 0bc61f2
+* made by xschem 3.4.7 (make netlists) from xschem/tulip_charge_pump.sch, with the pump's current and the filter sized for the loop's margin
 .subckt tulip_charge_pump vdd33 vdd vss up down en out
 *.PININFO vdd33:B vdd:B vss:B up:B down:B en:B out:B
 XMup1p up1 up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
@@ -20,7 +20,7 @@ XMdn4n dcomp dn2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMref pbias pbias vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 m=1
-XRref pbias rbot vss rppd w=0.5e-6 l=270e-6 m=1 b=0
+XRref pbias rbot vss rppd w=0.5e-6 l=405e-6 m=1 b=0
 XMen rbot en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XMfeed nbias pbias vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 m=1
 XMrep nbias ncas nrep vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
