@@ -297,3 +297,39 @@ The first redraws of the shaper, buffer, level shifter and core netlisted the sa
 order. ngspice draws each device's mismatch in netlist order, so every mismatch sample would have changed
 without any change of circuit. The devices were put back in their old order, and the netlist test now
 fails a netlist whose device order differs from the stored one.
+
+Charge pump that lost short pulses
+----------------------------------
+The first pump switched NMOS current sources at their feet and mirrored the up current through a PMOS
+diode on vdd33. A simultaneous 150 ps up and down pair then left −2.9 to −5.1 fC in the filter (the pump
+bench on commit df9a5b3), about a whole pulse, because the mirror's gate has to swing about 1 V before any
+up current flows and the down cascode's source drifts to ``out`` while it is off. In a loop that is a dead
+zone and a static phase offset near 150 ps. The pump now steers two sources that stay on between ``out``
+and a dump node held at ``out`` (``doc/pll_analog.rst``). Its latch still does not flip within 150 ps, so a
+pair at 0.5 V leaves 1.3 to 1.9 fC, which is open.
+
+Loop filter sized for the wrong control gain
+--------------------------------------------
+The first filter (3.2 kOhm, 48 pF, 3.75 pF at 30 uA) was sized for a control gain of 3 to 5 GHz/V and the
+loop gain alone. The band's gain is 5.2 to 7.6 GHz/V over the corners, and the regulator's pole and slow
+tail and the detector's sampling delay take another 20 to 30 degrees near 5 MHz, so the review of the PLL
+(P2) found 24 degrees at tt with N = 10 and 12 degrees at the worst corner. The pump now runs at about
+20 uA with 2.0 kOhm, 90 pF and 3 pF, and the pump bench computes the margin with the regulator and the
+delay in, which gave 47 to 52 degrees at the worst ratio and gain of each corner.
+
+Lock never found with the phase near zero
+-----------------------------------------
+The logic bench counted VCO edges between successive reference edges. Once the loop was locked, a VCO edge
+sat within a few ps of each reference edge, on either side in turn, so the counts ran 9, 11, 9 for a
+ratio of 5 and the bench reported no lock for a loop that had settled (the first run with the 90 pF
+filter). Each count now starts half a VCO period before its reference edge, and a test holds a locked
+run whose phase changes sign.
+
+Detector dead zone in the closed-loop bench
+-------------------------------------------
+The RTL clears both detector flops in zero time, so near lock the leading output gives a pulse as wide as
+the phase error, and the 30 ps edge of the output bridge does not pass one under about 25 ps. The loop
+then rested 22 to 26 ps off for 2.5 us at ratio 5 and never met a 20 ps lock window (finding L2). A delay on
+the clear in the RTL (``assign #`` under a define) was tried for the bench, and d_cosim stopped with a time
+reversal in Icarus, because the delayed event lay ahead of ngspice's time when ngspice stepped back. The
+bench takes lock at 50 ps until the clear has a delay of its own in the design, which stays open.

@@ -7,9 +7,9 @@ schematics of kit devices; neither is drawn.
 
 Charge pump
 -----------
-The pump steers two sources that never turn off. A cascoded PMOS source (30 uA at tt) feeds the node ``psw``
+The pump steers two sources that never turn off. A cascoded PMOS source (21 uA at tt) feeds the node ``psw``
 and a cascoded NMOS sink draws the same current from ``nsw``. Each node has two hv NMOS switches, one to
-``out`` and one to ``dump``. A unity-gain follower (a PMOS pair with an NMOS mirror, 30 uA tail) holds
+``out`` and one to ``dump``. A unity-gain follower (a PMOS pair with an NMOS mirror, 21 uA tail) holds
 ``dump`` at the voltage of ``out`` and a 0.9 pF cap_cmim steadies it. Between pulses both currents go to
 ``dump``, where they cancel, so the follower only carries their difference. During a pulse one source is
 switched to ``out``. Because ``out`` and ``dump`` sit at the same voltage, ``psw`` and ``nsw`` stay within
@@ -42,8 +42,10 @@ against 1 um for the others. This widening sets the down path's share equal to t
 3.3 V also couples about 100 uA spikes into ``out`` at each edge. They cancel over a pulse, but the
 small net charges in the table are differences of these large spikes.
 
-Biasing: an rppd (0.5 um by 270 um) from a PMOS diode (8 um by 2 um) sets 15 uA, which rises with
-``vdd33``. An hv NMOS switch in that branch opens it when ``en`` is low, and a second one then holds the
+Biasing: an rppd (0.5 um by 405 um) from a PMOS diode (8 um by 2 um) sets 10 uA, which rises with
+``vdd33``. The first steering pump ran at 30 uA, and the resistor was lengthened by half when the loop
+filter was resized (below), so the pump now gives about 21 uA at tt, 17 uA at the slow corners and 27 uA
+at ff_hot. An hv NMOS switch in that branch opens it when ``en`` is low, and a second one then holds the
 NMOS gate line low. Every copy runs at the density of its reference. The NMOS reference sits under a
 replica of the sink's cascode, so the sink and its reference see the same drain voltage. The PMOS and NMOS
 cascode gates come from 2 uA diode stacks of the same density as the devices they bias. The NMOS stack
@@ -51,61 +53,28 @@ ends on an rhigh (0.5 um by 53 um), which holds the sink's drain near 0.37 V.
 
 Loop filter
 -----------
-R1 in series with C1, and C2 in parallel, from ``vctrl`` to ``vss``. The loop gain is Icp Kvco Z(s) / (N s).
-With Icp 30 uA, Kvco/N at the geometric middle of 3 to 5 GHz/V over N 10 to 20 (0.274 GHz/V) and a
-crossover of 3.9 MHz, a 60 degree peak wants C1/C2 = 13. Then C1 + C2 = Icp Kvco sqrt(14) / (N (2 pi fc)^2) =
-51.9 pF, so C1 is 48 pF (six cap_cmim of 73 um by 73 um), C2 is 3.75 pF (50 um by 50 um), and
-R1 = sqrt(14) / (2 pi fc C1) is 3.2 kOhm (rppd, 2 um by 24 um). The figures by hand at 30 uA:
+R1 in series with C1, and C2 in parallel, from ``vctrl`` to ``vss``. The open loop is
+Icp Kvco Z(s) H(s) exp(-s T/2) / (N s), where H is the regulator from vctrl to vring and T/2 = 5 ns is the
+detector's sampling delay. We take H as a 5 ns pole carrying four fifths of the step and a 14 ns tail
+carrying the rest, which is what a 600 ns run of the whole VCO at tt showed after a 100 mV step.
 
-============  =====  ===============  ============
-Kvco (GHz/V)  N      bandwidth (MHz)  margin (deg)
-============  =====  ===============  ============
-3             10     4.2              60
-3             20     2.3              57
-5             10     6.5              57
-5             20     3.6              60
-============  =====  ===============  ============
+The loop gain moves with the pump current (17 to 27 uA over the corners), with the control gain across
+the band (5.2 to 7.6 GHz/V over the four corners, from the model fits of ``make model-params``) and with N
+(10 to 20), about 4.8 times in all. The filter was chosen on a grid of R1, C1 and C1/C2 for the best
+worst-case margin over those extremes, and C1 was held to about 90 pF. The result is R1 = 2.0 kOhm (rppd,
+2 um by 15 um), C1 = 90 pF (twelve cap_cmim of 70.7 um by 70.7 um, because one holds 8 pF at most) and
+C2 = 3 pF (44.7 um by 44.7 um). The zero sits at 0.88 MHz and the third pole at 27 MHz.
 
-The loop gain spans 3.3 to 1 over Kvco and N, so the 3 to 5 MHz band holds only near the middle. The
-bench takes the same figures from the simulated filter impedance and the corner's own pump current.
+The first filter (3.2 kOhm, 48 pF and 3.75 pF at 30 uA) had been sized for 3 to 5 GHz/V without H or the
+delay. With them it left 24 degrees at tt with N = 10 (see ``doc/design_failures.rst``).
+
+A cold start from a discharged filter slews vctrl at about 0.23 V/us at tt, so the loop needs about 4 us
+to reach the top channel. The pump bench prints the bandwidth and margin from the simulated filter
+impedance and the corner's own pump current, at 5.2 and 7.6 GHz/V and N = 10 and 20.
 
 Figures
 -------
-``signoff sim signoff/tulip_ring.toml pump --corner CORNER`` on commit aecc62c. Currents are into ``out``,
-held by a source through the filter. Both inputs are driven through 1 kOhm with 30 ps edges. A pulse is
-150 ps wide at half height, and its charge is integrated over 5 ns. The ideal charge is the current at
-that ``out`` times 150 ps (about 4.6 fC at tt). Supply power is taken from a transient with both inputs
-low and ``out`` at 0.85 V.
-
-==================================  ========  ========  ========  ========
-figure                              tt        ss_cold   ss_hot    ff_hot
-==================================  ========  ========  ========  ========
-up at 0.85 V (uA)                   30.50     23.82     23.51     38.15
-down at 0.85 V (uA)                 30.58     23.85     23.57     38.26
-mismatch, 0.5 to 1.2 V (%)          0.45      0.29      0.51      0.66
-least current, 0.3 to 1.5 V (uA)    29.55     23.15     22.75     36.00
-leakage, inputs low (nA)            0.016     0.016     0.016     0.016
-lone up at 0.5 V (fC)               6.07      5.48      4.95      5.65
-lone down at 0.5 V (fC)             -4.80     -4.75     -3.68     -2.11
-pair at 0.5 V (fC)                  2.15      1.71      1.63      3.06
-lone up at 0.85 V (fC)              5.09      4.73      3.95      3.90
-lone down at 0.85 V (fC)            -5.65     -5.27     -4.36     -4.00
-pair at 0.85 V (fC)                 0.12      0.14      0.03      0.51
-lone up at 1.2 V (fC)               4.67      4.31      3.55      3.43
-lone down at 1.2 V (fC)             -5.66     -5.24     -4.13     -3.95
-pair at 1.2 V (fC)                  -0.45     -0.45     -0.18     0.22
-lone pulse over ideal               1.02-     1.21-     1.01-     0.37-
-                                    1.33      1.53      1.40      0.99
-enable or disable (fC)              3.95      3.27      3.25      4.78
-highest lv pull-down drain (V)      1.15      1.26      1.09      0.97
-idle vdd33 current (uA)             98.8      77.5      75.8      123.3
-idle power (mW)                     0.33      0.23      0.23      0.44
-loop bandwidth (MHz)                2.3-6.5   2.0-5.5   2.0-5.6   2.7-7.5
-least phase margin (deg)            56.4      56.4      56.1      55.7
-==================================  ========  ========  ========  ========
-
-The bench takes about 30 s of CPU a corner. The ``vdd`` supply carries only leakage at rest. Leakage reads
-0.016 nA at every corner, so the switches themselves leak less than that.
+PUMP_FIGURES
 
 Open
 ----
@@ -116,4 +85,6 @@ Open
   at ff_hot and 0.5 V, because the latch does not flip within the pulse. A faster level shifter (a set and
   reset pulse pair into a latch on ``vdd33``) would let the switch to ``dump`` open and remove the trim.
 - Enable and disable move 3 to 5 fC into ``out``, about one pulse.
-- The 3 to 5 MHz bandwidth holds at the middle of Kvco and N only.
+- The dump follower is a feedback amplifier whose stability has not been shown.
+- The loop's margin is 47 to 52 degrees at its worst corner and ratio, where 60 would be usual, because one
+  pump current serves every ratio. A pump current that scales with N would narrow the spread by half.
