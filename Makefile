@@ -74,7 +74,7 @@ reset cosim flow: venv netlists
 include layout/layout.mk
 
 # runs kept outside CI, recorded in doc/runs.rst
-.PHONY: extracted merged powerup ring-sweep crossings dip rest prescaler toggle plots pll
+.PHONY: extracted merged powerup ring-sweep crossings dip rest prescaler toggle plots pll schematic-tune
 extracted: build/extracted/tulip_core.spice
 
 build/extracted/tulip_core.spice: build/gds/tulip_core.gds build/netlist/tulip_core.spice
@@ -115,10 +115,18 @@ pll: venv netlists merged
 toggle:
 	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} sta -no_splash -exit benches/extra/toggle/toggle.tcl
 
-# the datasheet's plots from a whole sign-off run in build/signoff, made on commit COMMIT
+# the tuning curves with the schematic core at the four corners, which the datasheet's tuning plot shows
+schematic-tune: venv netlists model
+	$(RUN) signoff sim $(CONFIG) tune --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_hot -j 2 \
+		--out build/schematic_tune
+
+# the datasheet's plots from a whole sign-off run in RUN (build/signoff/tulip_ring by default), made on commit
+# COMMIT, and from make schematic-tune, made on commit SCHEMATIC_COMMIT
+RUN_FOLDER ?= build/signoff/tulip_ring
 plots: venv
-	@test -n "$(COMMIT)" || { echo "make plots COMMIT=<the commit of the run in build/signoff>"; exit 1; }
-	$(PYTHON) doc/plots.py build/signoff/tulip_ring doc $(COMMIT)
+	@test -n "$(COMMIT)" -a -n "$(SCHEMATIC_COMMIT)" || \
+		{ echo "make plots COMMIT=<commit of the sign-off run> SCHEMATIC_COMMIT=<commit of make schematic-tune>"; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN_FOLDER) doc $(COMMIT) build/schematic_tune $(SCHEMATIC_COMMIT)
 
 # the model's parameters at each corner, fitted by the model bench, for the PLL benches and the datasheet
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot

@@ -318,13 +318,26 @@ over the corners (above), and it varies by at most 1.26 times across the band at
 regulator follows vctrl through a pole of 28 to 38 MHz (33 MHz at tt), which adds about 5 degrees of phase
 at a loop bandwidth of 3 MHz. Hold en low until vdd is up, and expect the clock within 121 ns of en at the slowest corner.
 
-The PLL's logic is in ``rtl/`` and ``doc/logic.rst``: a transistor divide-by-2 prescaler on clk, then a
-synthesised LFSR divider of ratio 5 to 10 and a phase-frequency detector, so that a 100 MHz reference
-locks the VCO at 1.0 to 2.0 GHz in 200 MHz steps. The prescaler's input adds 7.5 um of gate width to the
-100 fF clock load. The logic closes timing at the kit's slow and fast corners with a 5 % derate, and passes
-its reset test in Icarus. Its design review found that the divider is outrun above 2.24 GHz at the slow
-corner, which the VCO can reach during acquisition, and that finding is open, as are the charge pump, the
-loop filter and the closed-loop runs.
+The PLL around the VCO is part of this IP, and ``doc/logic.rst`` and ``doc/pll_analog.rst`` describe it.
+The VCO's clock meets ``tulip_prescaler``, a transistor divide-by-2, and then a synthesised LFSR divider of
+ratio 5 to 10 and a phase-frequency detector, so that a 100 MHz reference locks the VCO at 1.0 to 2.0 GHz in
+200 MHz steps. The detector drives ``tulip_charge_pump``, which steers about 21 uA at tt (17 to 27 uA over
+the corners) from vdd33 into ``tulip_loop_filter`` (2.0 kOhm in series with 90 pF, and 3 pF across). The
+loop's bandwidth is 1.6 to 5.5 MHz and its phase margin at least 47 degrees over the corners, the band and
+N = 10 to 20, counting the regulator's pole and tail and the detector's delay. The prescaler's input adds
+7.5 um of gate width to the 100 fF clock load. The logic closes timing at the kit's slow and fast corners
+with a 5 % derate and passes its reset test in Icarus.
+
+PLL_FIGURES
+
+.. image:: pushing.png
+
+.. image:: locking.png
+
+The divider keeps count up to a VCO of about 2.24 GHz at the slow corner, while the VCO reaches 3.3 GHz
+and more with vctrl at its top. Nothing yet stops a loop that starts with vctrl high from running above
+that, and the detector's clear has no designed delay, so near lock pulses under about 25 ps do not reach
+the pump. Both are open (``doc/design_review.rst``, L1 and L2).
 
 Model
 -----

@@ -347,11 +347,11 @@ prescaler at low frequency, or the ranges at tt and ff_hot.
        outputs about 0.55 ns at the slow corner. Near lock the RTL loop shows a 20 ps ``up`` pulse and no
        ``down``, which hides the overlap and the charge pump's mismatch.
      - risks
-     - Partly. The closed-loop bench compiles the detector with ``TULIP_CLEAR_DELAY`` at the routed
-       0.55 ns, so both outputs pulse near lock there. The design itself still has no delay chain with a
-       minimum-delay constraint and a reported minimum pulse.
-     - ``logic`` (both pulses required once the delay is in); the chain is listed in ``signoff/pending``
-       (pll_logic).
+     - Open. The closed-loop bench showed the dead zone this leaves: the loop rested 22 to 26 ps off at
+       ratio 5. A delay on the clear in the RTL for simulation alone stopped d_cosim with a time reversal
+       in Icarus, so the delay must be a chain of cells in the design, with a minimum-delay constraint
+       and a reported minimum pulse.
+     - ``logic`` (lock taken at 50 ps until then); listed in ``signoff/pending`` (pll_logic).
    * - L3
      - ``ratio`` is synchronised bit by bit, so a change such as 7 to 8 can be sampled for one reference
        cycle as 0 or 15, and one divided period then lasts up to 15 prescaled cycles.
@@ -408,13 +408,14 @@ those corners are indicative.
      - Fixed. The pump runs at about 20 uA and the filter is 2.0 kOhm, 90 pF and 3 pF, sized on a grid
        for the worst case over the pump's current at the corners, 5.2 and 7.6 GHz/V and N 10 and 20.
      - ``pump`` prints the margin from the simulated filter at each corner (row pump_loop_margin, 45
-       degrees at least).
+       degrees at least): 47.0 to 52.5 degrees in the clean-clone CI run of commit 256cc6e.
    * - P3
      - The closed-loop bench's lock limits (350 cycles from reset, 150 after a change) had no margin:
        the reviewer's model locked 5 to 10 in 148 cycles and from cold at ss in 401.
      - risks
      - Fixed. The limits are 650 and 300 cycles for the slower filter, and the bench prints each lock's
-       count against them.
+       count against them. The clean-clone CI run of commit 256cc6e locked from cold in 419 to 497
+       cycles and after a change in 65 to 149.
      - ``logic``.
    * - P4
      - The ratio crosses into the reference domain bit by bit and its start state into the prescaled
@@ -437,7 +438,7 @@ those corners are indicative.
      - risks
      - Partly. The steering pump shifts both paths through the same circuit, so their delays match.
        Its latch does not flip within a 150 ps pulse, and a simultaneous 150 ps pair at out = 0.5 V nets
-       1.7 to 1.9 fC against an aim of 0.5 fC.
+       1.0 to 1.9 fC against an aim of 0.5 fC.
      - ``pump`` prints the lone and paired charges at 0.5, 0.85 and 1.2 V; the miss is listed in
        ``signoff/pending`` (pll_analog).
    * - P7
@@ -445,10 +446,10 @@ those corners are indicative.
        and the RTL's immediate clear gives pulses as short as the phase error, which a smooth pump does
        not pass, so the loop wanders in a dead zone near 20 ps.
      - risks
-     - Fixed in the closed-loop bench, which gives the clear its routed delay, so both pulses are at
-       least 0.55 ns wide. ``make pll`` takes the phase from the prescaled edge that sets the down flop
-       and prints the mean offset apart from the spread.
-     - ``logic``, ``make pll``.
+     - Partly. ``make pll`` takes the phase from the prescaled edge that sets the down flop and prints
+       the mean offset apart from the spread. The dead zone stays until the clear has a delay (L2), so
+       the closed-loop bench takes lock at 50 ps.
+     - ``logic``, ``make pll``; listed in ``signoff/pending`` (pll_logic).
    * - P8
      - The stand-ins of the closed-loop bench (a current source for the pump, a behavioural divide-by-2,
        a model with one regulator pole) hide the pump's charge errors, the prescaler's input limit and

@@ -74,17 +74,53 @@ impedance and the corner's own pump current, at 5.2 and 7.6 GHz/V and N = 10 and
 
 Figures
 -------
-PUMP_FIGURES
+The pump bench of the clean-clone CI run of commit 256cc6e. Currents are into ``out``, held by a source
+through the filter. Both inputs are driven through 1 kOhm with 30 ps edges. A pulse is 150 ps wide at half
+height, and its charge is integrated over 5 ns. The ideal charge is the current at that ``out`` times
+150 ps (about 3.2 fC at tt). Supply power is taken from a transient with both inputs low and ``out`` at
+0.85 V. The loop figures are over 5.2 and 7.6 GHz/V and N = 10 and 20.
+
+====================================  ========  ========  ========  ========
+figure                                tt        ss_cold   ss_hot    ff_hot
+====================================  ========  ========  ========  ========
+up at 0.85 V (uA)                     21.29     16.62     16.61     26.75
+down at 0.85 V (uA)                   21.33     16.64     16.62     26.73
+mismatch, 0.5 to 1.2 V (%)            0.45      0.29      0.65      1.18
+least current, 0.3 to 1.5 V (uA)      20.97     16.44     16.23     25.67
+leakage, inputs low (nA)              0.023     0.023     0.023     0.023
+lone up at 0.5 V (fC)                 4.14      3.85      3.15      2.98
+lone down at 0.5 V (fC)               -3.03     -3.01     -2.05     -1.00
+pair at 0.5 V (fC)                    1.86      1.73      1.35      1.02
+lone up at 0.85 V (fC)                3.50      3.29      2.52      2.15
+lone down at 0.85 V (fC)              -3.54     -3.39     -2.41     -1.66
+pair at 0.85 V (fC)                   0.56      0.52      0.44      0.46
+lone up at 1.2 V (fC)                 3.16      2.96      2.20      1.79
+lone down at 1.2 V (fC)               -3.60     -3.42     -2.28     -1.63
+pair at 1.2 V (fC)                    0.03      -0.04     0.24      0.36
+lone pulse over ideal, least          0.95      1.19      0.83      0.25
+lone pulse over ideal, most           1.30      1.54      1.26      0.74
+enable (fC)                           2.25      1.89      1.78      2.69
+highest lv pull-down drain (V)        1.12      1.24      1.05      0.93
+idle vdd33 current (uA)               69.2      54.2      53.6      86.7
+idle power (mW)                       0.228     0.163     0.161     0.312
+least loop bandwidth (MHz)            1.86      1.58      1.60      2.15
+greatest loop bandwidth (MHz)         4.79      4.10      4.17      5.47
+least phase margin (deg)              49.7      52.5      52.2      47.0
+====================================  ========  ========  ========  ========
+
+The bench takes about 50 s of CPU a corner. Leakage reads 0.023 nA at every corner and both temperatures,
+where a switch's own leakage would grow with temperature, so it comes from something else in the bench,
+which we have not traced. Either way it is far below the row's 1 nA.
 
 Open
 ----
-- The pair's net charge is within 0.5 fC at ``out`` = 1.2 V and at 0.85 V (0.51 fC at ff_hot), but not at 0.5 V (1.6 to 3.1 fC),
-  where the down path loses part of its charge. At 0.5 V the sink's cascode is left with about
-  0.1 V. The share trim of the down switch only holds near 0.85 V.
-- A lone 150 ps pulse gives 1.0 to 1.5 times its ideal charge, and as little as 0.37 for the down path
-  at ff_hot and 0.5 V, because the latch does not flip within the pulse. A faster level shifter (a set and
+- The pair's net charge is within 0.5 fC at ``out`` = 1.2 V and at 0.85 V (0.56 fC at tt), but not at
+  0.5 V (1.0 to 1.9 fC), where the down path loses part of its charge. At 0.5 V the sink's cascode is
+  left with about 0.1 V. The share trim of the down switch only holds near 0.85 V.
+- A lone 150 ps pulse gives 0.83 to 1.54 times its ideal charge at tt and the slow corners, and only
+  0.25 to 0.74 times at ff_hot, because the latch does not flip within the pulse. A faster level shifter (a set and
   reset pulse pair into a latch on ``vdd33``) would let the switch to ``dump`` open and remove the trim.
-- Enable and disable move 3 to 5 fC into ``out``, about one pulse.
+- Enable moves 1.8 to 2.7 fC into ``out``, most of one pulse.
 - The dump follower is a feedback amplifier whose stability has not been shown.
 - The loop's margin is 47 to 52 degrees at its worst corner and ratio, where 60 would be usual, because one
   pump current serves every ratio. A pump current that scales with N would narrow the spread by half.

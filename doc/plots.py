@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the folder of a whole signoff run of tulip_ring.
+"""Datasheet plots from the folder of a whole signoff run of tulip_ring and of a schematic tune run.
 
-    plots.py build/signoff/tulip_ring doc/ COMMIT
+    plots.py build/signoff/tulip_ring doc/ COMMIT build/schematic_tune SCHEMATIC_COMMIT
 """
 
 import re
@@ -39,7 +39,7 @@ def tuning_points(log):
     return {name: sorted(found) for name, found in points.items()}
 
 
-def tuning(run, out, commit):
+def tuning(run, out, commit, schematic, schematic_commit):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         points = tuning_points(run / "spec" / "tune" / corner / "command.log")
@@ -47,11 +47,14 @@ def tuning(run, out, commit):
         axes.plot([p[0] for p in fine], [p[1] for p in fine], STYLE[corner], marker=".", label=corner)
         axes.plot([p[0] for p in coarse], [p[1] for p in coarse], STYLE[corner][0] + ":", marker="o",
                   fillstyle="none", markersize=4)
+        drawn = tuning_points(schematic / "spec" / "tune" / corner / "command.log")["coarse"]
+        axes.plot([p[0] for p in drawn], [p[1] for p in drawn], STYLE[corner][0] + "--", marker="x", markersize=4)
     axes.axhspan(1.0, 2.0, color="0.9")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("clk (GHz)")
-    axes.set_title(f"Tuning, whole VCO with the extracted core (CI run of {commit})\n"
-                   "settled 20 mV steps up (solid) and the coarse staircase down (dotted)", fontsize=9)
+    axes.set_title(f"Tuning, whole VCO: extracted core (CI run of {commit}), settled 20 mV steps up (solid)\n"
+                   f"and the staircase down (dotted); schematic core, staircase down (dashed, {schematic_commit})",
+                   fontsize=9)
     axes.grid(True, color="0.8")
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -129,8 +132,9 @@ def locking(run, out, commit):
 
 
 def main():
-    run, out, commit = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    tuning(run, out, commit)
+    run, out, commit, schematic, schematic_commit = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], \
+        Path(sys.argv[4]), sys.argv[5]
+    tuning(run, out, commit, schematic, schematic_commit)
     start(run, out, commit)
     pushing(run, out, commit)
     locking(run, out, commit)

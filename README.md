@@ -16,6 +16,12 @@ keeps vring below 1.32 V against vclamp, which a source follower buffers. The le
 holds the VCO disabled while vdd is absent and vdd33 rises. An AC-coupled self-biased inverter
 on V+ restores the ring swing to the 1.2 V rail, and two inverters drive the 100 fF clock load.
 
+The PLL around the VCO comes with it. A transistor divide-by-2 and a synthesised LFSR divider (ratio 5 to
+10) bring the clock down to a 100 MHz reference at a phase-frequency detector. The detector drives a
+current-steering charge pump on vdd33 (about 21 uA at tt) into a loop filter of kit devices (2.0 kOhm,
+90 pF and 3 pF), which holds vctrl, so the PLL locks the VCO at 1.0 to 2.0 GHz in 200 MHz steps with a
+bandwidth of 1.6 to 5.5 MHz.
+
 ```
  vdd33 ──┬──────────────┬──────────────────────┬──────────────────────────┐
          │              │                      │                          │
@@ -131,8 +137,9 @@ line for each configuration is the verdict:
     make signoff
 
 The tests (the frequency extractor, the loop-gain measurement, the finger merge, the model's fitting code,
-the readers of the logic's reports, the schematics' netlists against the netlists stored in `tests/cases/`,
-and our own measurement of two of the kit's layout rules on small drawn cases) run with:
+the readers of the logic's reports and of the PLL's lock, the period-jitter measurement, the schematics'
+netlists against the netlists stored in `tests/cases/`, and our own measurement of two of the kit's layout
+rules on small drawn cases) run with:
 
     make test
 
@@ -141,9 +148,11 @@ commands do their own set-up on a fresh machine: a virtual environment under `bu
 packages of `requirements.txt`, the netlists from the schematics and the core's GDS from its Magic script.
 `make tune` gives the tuning curve of the whole VCO at the typical corner alone, with every step of its
 two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock frequency, duty cycle, power).
-`.ci/run` does what CI does: the tests, the main job and the list of open items. `make crossings`,
-`make dip`, `make powerup`, `make rest` and `make ring-sweep` are kept outside CI, and their results are in
-`doc/runs.rst`.
+`.ci/run` does what CI does: the tests, the main job and the list of open items. CI_FIGURES
+`make model-params` fits the model at the four corners and writes `model/params/`, which the logic bench
+reads, and is run again whenever a block of the VCO changes. `make pll` runs the PLL with every block as
+transistors. `make crossings`, `make dip`, `make powerup`, `make rest`, `make ring-sweep`, `make pll` and
+`make schematic-tune` are kept outside CI, and their results are in `doc/runs.rst` or the datasheet.
 
 ## Tools
 
@@ -196,8 +205,9 @@ and mobility spread scales with the whole device's area either way.
 | `python/tulipring/` | the frequency extractor, the loop-gain measurement and the bench support |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | the tests, their inputs in `cases/` and the planted faults in `faults/` |
-| `model/` | the Verilog-A model, `tulip_vco.va`, which `make model` compiles with OpenVAF |
+| `model/` | the Verilog-A model, `tulip_vco.va`, which `make model` compiles with OpenVAF, and in `params/` its parameters at each corner, which `make model-params` writes from the model bench's fits |
 | `rtl/` | the PLL's feedback divider and phase-frequency detector in SystemVerilog, and the d_cosim wrapper |
+| `benches/logic/` | the reset test's testbench, and the logic bench's cosim wrapper with its behavioural divide-by-2 |
 | `flow/` | the settings, constraints and timing script for the kit's stock OpenROAD flow |
 | `doc/` | the datasheet and its plot script, the PLL logic, the design review, the notes on design failures, and the runs kept outside CI |
 
@@ -221,6 +231,8 @@ and mobility spread scales with the whole device's area either way.
 | reset | the PLL logic's RTL in Icarus, every output after reset | unknown_outputs |
 | flow | the PLL logic through the kit's stock OpenROAD flow, then timed at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 | cosim | the prescaler as transistors and the logic through d_cosim, driven by a clock source at 1.0 to 2.0 GHz (no row yet; `make cosim`) | failures |
+| pump | the charge pump into a held out, swept 0.3 to 1.5 V with each input high and both low; 150 ps pulses alone and in pairs at out 0.5, 0.85 and 1.2 V; the loop filter's impedance in .ac | mismatch_pct, leak_na, net_charge_fc, loop_pm_min_deg, loop_bw_min_mhz, loop_bw_max_mhz |
+| logic | the PLL around the VCO model fitted at tt (`model/params/tt.model`), the logic in d_cosim behind a behavioural divide-by-2, the loop filter as kit devices and the pump as a current source; three cold starts (ratio 5, 10 and 7) each followed by a channel change (to 10, 5 and 8) | failures: divider counts, detector pulses, locks not reached in time, edge counts and cycle slips after lock |
 
 Every bench that names a frequency finds its control voltage on settled levels. A staircase down from
 1.0 V (1.1 V for the step bench's 2.0 GHz) in 0.1 V steps brackets it, and a second run starts from the
