@@ -104,7 +104,7 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are over the four corners, and typical is tt. Every figure is from the clean-clone
-CI run of commit bd0e4ad (``signoff run`` of both configurations), with the drawn core extracted inside
+CI run of commit 256cc6e (``signoff run`` of both configurations), with the drawn core extracted inside
 the whole VCO and the other blocks as schematics. The source column says which netlist made the
 figure, and "six samples" marks the fixed-seed mismatch samples at tt.
 
@@ -128,8 +128,8 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
    * - Frequency at the top of the control range
      - vctrl 1.3 V
      - 3.33
-     - 4.31
-     - 5.29
+     - 4.27
+     - 5.22
      - GHz
      - extracted core
    * - vctrl for 1.0 GHz
@@ -149,57 +149,57 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
    * - Control gain at 1.5 GHz
      - 20 mV step above the 1.5 GHz point
      - 5.71
-     - 6.71
-     - 6.84
+     - 6.70
+     - 6.85
      - GHz/V
      - extracted core
    * - Control gain ratio
      - largest over smallest across 1.0 to 2.0 GHz
-     - 1.184
-     - 1.263
-     - 1.263
+     - 1.178
+     - 1.261
+     - 1.261
      -
      - extracted core
    * - Duty cycle
      - 1.0 to 2.0 GHz
-     - 48.32
+     - 48.33
      -
-     - 50.13
+     - 50.18
      - %
      - extracted core
    * - Duty cycle, mismatch
      - 1.0 to 2.0 GHz, six samples
-     - 47.69
+     - 47.68
      -
-     - 49.90
+     - 49.85
      - %
      - extracted core
    * - Static pushing from vdd33
      - 1.5 GHz, vdd33 ± 0.1 V within its range
-     - 1.53
-     - 2.03
-     - 4.20
+     - 1.55
+     - 2.08
+     - 4.16
      - MHz/V
      - extracted core
    * - Static pushing, mismatch
      - 1.5 GHz, six samples
-     - 0.30
+     - 0.26
      -
-     - 6.37
+     - 6.46
      - MHz/V
      - extracted core
    * - Pushing at 50 MHz
      - 20 mV tone on vdd33, 1.5 GHz
      - 59
-     - 67
-     - 72
+     - 68
+     - 71
      - MHz/V
      - extracted core, model bench
    * - Supply spur, estimate
      - 20 mV at 50 MHz on vdd33, 1.5 GHz
      - −38.5
-     - −37.4
-     - −36.8
+     - −37.3
+     - −36.9
      - dBc
      - model
    * - Power, both rails
@@ -219,8 +219,8 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
    * - Regulator time constant
      - 10 mV vctrl step at 1.5 GHz
      - 4.23
-     - 4.84
-     - 5.64
+     - 4.83
+     - 5.71
      - ns
      - extracted core, model bench
    * - Control input current
@@ -247,8 +247,8 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
    * - Start time
      - from enable and from both forced ring states, worst case
      - 44.7
-     - 68.9
-     - 120.7
+     - 69.4
+     - 120.8
      - ns
      - schematic
    * - Bias start time
@@ -273,19 +273,20 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
      - V
      - schematic
    * - Period jitter, estimate
-     - .noise on the delay cell at 1.5 GHz
+     - the larger of .noise on the delay cell and a transient with ring-node noise, 1.5 GHz
      - 409
-     - 1086
-     - 1621
+     - 1066
+     - 1622
      - fs
      - schematic
    * - Model error
      - largest over the oscillating curve
-     - 0.42
-     - 0.73
-     - 0.97
+     - 0.43
+     - 0.69
+     - 0.94
      - %
      - model against extracted core
+
 
 The ring's own speed falls by 28 to 31 % from the schematic to the extracted layout (the core bench at
 vring = 1.20 V), which the tuning figures above include. Period jitter is an estimate from .noise, because
@@ -300,8 +301,8 @@ trip point and vring shorted for noise, so the regulator's noise is left out. Th
 probe on the node is then the stages' current noise there, 0.9 to 3.3 pA/√Hz over the corners, and it
 varies by less than 30 % from 0.15 to 15 GHz. The run settles for 80 ns without noise and then measures
 about 200 periods with it, and the period spread of its quiet part (16 to 66 fs) is subtracted in
-quadrature. This estimate gives 328 fs at tt, 168 fs at ss_cold, 324 fs at ss_hot and 487 fs at ff_hot
-(``signoff sim`` of commit 8061756). So the ring's own device noise exceeds the 300 fs goal at tt, ss_hot
+quadrature. This estimate gives 331 fs at tt, 160 fs at ss_cold, 329 fs at ss_hot and 490 fs at ff_hot
+(the clean-clone CI run of commit 256cc6e). So the ring's own device noise exceeds the 300 fs goal at tt, ss_hot
 and ff_hot even without the regulator, at tt and ss_hot by less than the 5 % statistical spread of 200
 periods. The bench reports the larger of its two estimates as rms_fs.
 
@@ -316,7 +317,8 @@ The loop filter connects to vctrl, which is the gate of one sg13_hv PMOS and dra
 ff_hot, so it adds no leakage error to the filter's charge. The control gain at 1.5 GHz is 5.7 to 6.8 GHz/V
 over the corners (above), and it varies by at most 1.26 times across the band at any corner. The
 regulator follows vctrl through a pole of 28 to 38 MHz (33 MHz at tt), which adds about 5 degrees of phase
-at a loop bandwidth of 3 MHz. Hold en low until vdd is up, and expect the clock within 121 ns of en at the slowest corner.
+at a loop bandwidth of 3 MHz. A 600 ns run at tt also showed a slower tail of about 14 ns that carries
+about a fifth of a step, and the loop filter below is sized with it. Hold en low until vdd is up, and expect the clock within 121 ns of en at the slowest corner.
 
 The PLL around the VCO is part of this IP, and ``doc/logic.rst`` and ``doc/pll_analog.rst`` describe it.
 The VCO's clock meets ``tulip_prescaler``, a transistor divide-by-2, and then a synthesised LFSR divider of
@@ -346,7 +348,9 @@ Model
 (a PLL over many reference cycles). ``make model`` compiles it with OpenVAF into
 ``build/model/tulip_vco.osdi``. Load that file with ``osdi`` in ngspice (or ``[spice] osdi`` in a signoff
 configuration), and place the model as a device with an ``N`` prefix and a ``.model`` line of type
-``tulip_vco``. The model bench writes the line for its corner into ``tulip_vco.model`` in its run folder.
+``tulip_vco``. The model bench writes the line for its corner into ``tulip_vco.model`` in its run folder, and
+``make model-params`` keeps the line of each corner in ``model/params/CORNER.model``, which names the
+commit it was fitted on. The table is from the clean-clone CI run of commit 256cc6e.
 The model integrates phase with ddt and follows vctrl through the regulator's pole, the ring's
 frequency-against-supply curve, and pushing from vdd33 at DC and at 50 MHz, all fitted to block simulations
 at the same corner (``doc/model.rst``). It draws no supply current and leaves out noise and the start-up.
@@ -360,22 +364,22 @@ at the same corner (``doc/model.rst``). It draws no supply current and leaves ou
      - Pushing at 50 MHz (MHz/V)
      - Regulator time constant (ns)
    * - tt
-     - 0.73
-     - −37.40
-     - 67.2 at +22 deg
-     - 4.84
+     - 0.69
+     - −37.30
+     - 67.9 at +22 deg
+     - 4.83
    * - ss_cold
-     - 0.97
-     - −36.77
-     - 72.1 at +4 deg
-     - 5.64
+     - 0.94
+     - −36.91
+     - 71.1 at +4 deg
+     - 5.71
    * - ss_hot
-     - 0.67
+     - 0.71
      - −38.48
-     - 59.1 at −10 deg
+     - 59.2 at −10 deg
      - 5.32
    * - ff_hot
-     - 0.42
+     - 0.43
      - −37.26
      - 68.3 at +27 deg
      - 4.23

@@ -40,53 +40,61 @@ bandwidth of 1.6 to 5.5 MHz.
 
 ## Results
 
-Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit bd0e4ad (2026-12-26,
-with an empty HOME), with the drawn core extracted inside the whole VCO. The other blocks are schematics,
-and every row that the specification sets on the schematic is judged on them. The core's own
+Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit 256cc6e (2026-12-26,
+with an empty HOME and `env -i`), with the drawn core extracted inside the whole VCO. The other blocks are
+schematics, and every row that the specification sets on the schematic is judged on them. The core's own
 configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with zero DRC errors, an LVS match and
-core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot). The VCO's configuration ended SIGNOFF OPEN:
-every binding row of the table below that has a figure was met, the stretch rows supply_spur and
-period_jitter were not, and what is open is listed in `signoff/pending`.
+core.f_high_ghz of 3.25 GHz at its worst corner (ss_hot). The VCO's configuration ended SIGNOFF PASS:
+every binding row and every row of our own was met, and the four planted faults were caught. The stretch
+rows supply_spur and period_jitter were not met, and they gate nothing. What is still open is listed in
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | tuning_low (GHz) | at most 1.0 | 0.585 | 0.556 | 0.455 | 0.756 | met |
-| tuning_high (GHz) | at least 2.0 | 4.312 | 3.401 | 3.329 | 5.290 | met |
-| gain_ratio | at most 2.5 | 1.263 | 1.184 | 1.188 | 1.236 | met |
-| duty_low (%) | at least 45 | 48.60 | 48.32 | 48.92 | 49.18 | met |
-| duty_high (%) | at most 55 | 49.71 | 50.13 | 50.09 | 49.64 | met |
-| pushing (MHz/V) | at most 50 | 2.03 | 4.20 | 3.50 | 1.53 | met |
-| power (mW) | at most 7, tt | 2.18 | | | | met |
-| control_current (nA) | at most 100, ff_hot | | | | 0.0039 | met |
+| tuning_high (GHz) | at least 2.0 | 4.274 | 3.393 | 3.329 | 5.218 | met |
+| gain_ratio | at most 2.5 | 1.261 | 1.178 | 1.186 | 1.235 | met |
+| duty_low (%) | at least 45 | 48.58 | 48.33 | 48.92 | 49.17 | met |
+| duty_high (%) | at most 55 | 49.65 | 50.18 | 50.14 | 49.59 | met |
+| pushing (MHz/V) | at most 50 | 2.08 | 4.16 | 3.54 | 1.55 | met |
+| power (mW) | at most 7, tt | 2.18 |  |  |  | met |
+| control_current (nA) | at most 100, ff_hot |  |  |  | 0.0039 | met |
 | loop_phase_margin (deg) | at least 50 | 61.38 | 63.93 | 65.06 | 59.23 | met |
 | clamp_phase_margin (deg) | at least 50 | 63.44 | 62.92 | 66.31 | 61.06 | met |
-| step_phase_margin (deg, own row) | at least 50 | | 71.51 | | 72.77 | met |
-| start_time (ns) | at most 200 | 68.9 | 120.7 | 90.5 | 44.7 | met |
-| start_all_states | 0, tt | 0 | | | | met |
+| step_phase_margin (deg, own row) | at least 50 |  | 71.51 |  | 72.77 | met |
+| start_time (ns) | at most 200 | 69.4 | 120.8 | 90.5 | 44.7 | met |
+| start_all_states | 0, tt | 0 |  |  |  | met |
 | bias_start (ns) | at most 100 | 8.3 | 57.1 | 58.2 | 7.7 | met |
 | clamp (V) | at most 1.32 | 1.233 | 1.212 | 1.240 | 1.261 | met |
-| duty_low_mismatch (%) | at least 45 | 47.69 (worst of 6) | | | | met |
-| duty_high_mismatch (%) | at most 55 | 49.90 (worst of 6) | | | | met |
-| pushing_mismatch (MHz/V) | at most 50 | 6.37 (worst of 6) | | | | met |
-| clamp_mismatch (V) | at most 1.32 | 1.276 (worst of 6) | | | | met |
-| clamp_mismatch_ff_hot (V, own row) | at most 1.32 | | | | 1.301 (worst of 6) | met |
+| duty_low_mismatch (%) | at least 45 | 47.68 (worst of 6) |  |  |  | met |
+| duty_high_mismatch (%) | at most 55 | 49.85 (worst of 6) |  |  |  | met |
+| pushing_mismatch (MHz/V) | at most 50 | 6.46 (worst of 6) |  |  |  | met |
+| clamp_mismatch (V) | at most 1.32 | 1.276 (worst of 6) |  |  |  | met |
+| clamp_mismatch_ff_hot (V, own row) | at most 1.32 |  |  |  | 1.301 (worst of 6) | met |
 | rail_rejection (mV/V, own row) | at most 7 | 0.29 | 0.57 | 0.44 | 0.25 | met |
-| model_agreement (%) | at most 3 | 0.73 | 0.97 | 0.67 | 0.42 | met |
-| supply_spur (dBc, stretch) | at most −40 | −37.40 | −36.77 | −38.48 | −37.26 | unmet |
-| period_jitter (fs, stretch estimate) | at most 300 | 1086 | 409 | 900 | 1621 | unmet |
-| logic_bench | 0, tt | | | | | pending, no PLL bench yet |
-| logic_reset | 0, tt | 0 | | | | met |
-| flow_violations | 0, tt | 0 | | | | met |
-| flow_setup_slack (ns) | at least 0, slow and fast | 0.106 | | | | met |
-| flow_hold_slack (ns) | at least 0, slow and fast | 0.097 | | | | met |
+| model_agreement (%) | at most 3 | 0.69 | 0.94 | 0.71 | 0.43 | met |
+| supply_spur (dBc, stretch) | at most −40 | −37.30 | −36.91 | −38.48 | −37.26 | unmet |
+| period_jitter (fs, stretch estimate: the larger of .noise and transient) | at most 300 | 1066 (1066 / 331) | 409 (409 / 160) | 887 (887 / 329) | 1622 (1622 / 490) | unmet |
+| logic_bench (failures) | 0, tt | 0 |  |  |  | met |
+| logic_reset | 0, tt | 0 |  |  |  | met |
+| flow_violations | 0, tt | 0 |  |  |  | met |
+| flow_setup_slack (ns) | at least 0, slow and fast | 0.106 |  |  |  | met |
+| flow_hold_slack (ns) | at least 0, slow and fast | 0.097 |  |  |  | met |
+| pump_mismatch (%, own row) | at most 5 | 0.45 | 0.29 | 0.65 | 1.18 | met |
+| pump_leakage (nA, own row) | at most 1 | 0.023 | 0.023 | 0.023 | 0.023 | met |
+| pump_loop_margin (deg, own row) | at least 45 | 49.7 | 52.5 | 52.2 | 47.0 | met |
+
+The period jitter figure is the larger of two estimates, given in brackets as .noise / transient. The
+transient one carries only the ring's own device noise (see the datasheet).
 
 Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.30 mV per
-volt of vdd33 at tt. push now takes each vdd33 level from its own operating point, where it stepped vdd33
-within one run before, and reads 1.53 to 4.20 MHz/V where that read 1.49 to 3.69 (commit e260e5f). The
-two differ by at most 0.51 MHz/V (ss_cold), which is 51 kHz in a frequency step of about 0.4 MHz between
-the two levels, and we did not trace that difference further. Power reads 1.4 % lower than before because
-the benches now average the supply currents over time (see the design failures). The finger merge (see Layout) gives each
-merged core instance one mismatch draw, so the samples differ from those of commit e260e5f.
+volt of vdd33 at tt. The runs take reltol = 4e-4 since commit e84f468, where they took 1e-4, which cut the
+clamp bench at tt from 160 to 113 s with every peak the same to 0.1 mV. The runs whose figure is a small
+difference of frequencies keep 1e-4 in their own decks (push's levels, the model's tone and step, the
+jitter transient). Against the clean-clone run of commit bd0e4ad, which took 1e-4 throughout, the top of
+the tuning curve moved by up to 1.4 % (5.290 to 5.218 GHz at ff_hot), pushing at tt from 2.03 to
+2.08 MHz/V, and the .noise jitter estimate at tt from 1086 to 1066 fs, and the other figures by less. The
+finger merge (see Layout) gives each merged core instance one mismatch draw.
 
 The control-input figure includes the 1 TOhm shunt that every run puts on each node (about 1.3 pA at
 1.3 V). The period jitter estimate carries the regulator's noise on vring, which the
@@ -148,7 +156,9 @@ commands do their own set-up on a fresh machine: a virtual environment under `bu
 packages of `requirements.txt`, the netlists from the schematics and the core's GDS from its Magic script.
 `make tune` gives the tuning curve of the whole VCO at the typical corner alone, with every step of its
 two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock frequency, duty cycle, power).
-`.ci/run` does what CI does: the tests, the main job and the list of open items. CI_FIGURES
+`.ci/run` does what CI does: the tests, the main job and the list of open items. On a clean clone of
+commit 256cc6e it took 27.0 minutes on 8 cores and 178.5 CPU-minutes. CI allows 120 minutes, and we keep
+the whole run under 200 CPU-minutes so that a 2-core machine also finishes in time.
 `make model-params` fits the model at the four corners and writes `model/params/`, which the logic bench
 reads, and is run again whenever a block of the VCO changes. `make pll` runs the PLL with every block as
 transistors. `make crossings`, `make dip`, `make powerup`, `make rest`, `make ring-sweep`, `make pll` and
@@ -245,32 +255,37 @@ circuit, and a run whose operating point falls back to a transient one fails.
 
 ## Bench run times
 
-Time of each bench job in the clean-clone `.ci/run` of commit bd0e4ad, from the first to the last file
+Time of each bench job in the clean-clone `.ci/run` of commit 256cc6e, from the first to the last file
 that the job wrote, in minutes. Every job is one Python process that runs one ngspice at a time, except
-step and model, which run some of their simulations side by side (the model bench's CPU time was 251 to
-309 s a corner in single runs at tt and ff_hot of commit e6a33e5). The machine ran eight or more jobs throughout.
+step and model, which run some of their simulations side by side. The machine ran eight or more jobs
+throughout, and one more ngspice run of ours beside them.
 
 | bench | tt | ss_cold | ss_hot | ff_hot | mismatch samples |
 |---|---|---|---|---|---|
-| tune | 5.69 | 4.34 | 3.72 | 5.46 | 25.7 (6 at tt) |
-| push | 4.54 | 3.49 | 3.53 | 4.26 | 21.6 (6 at tt) |
-| start | 7.92 | 6.23 | 6.10 | 9.27 | |
-| states | 8.63 | | | | |
-| step | | 3.03 | | 4.02 | |
-| clamp | 3.04 | 2.19 | 1.95 | 3.76 | 47.4 (6 at tt, 6 at ff_hot) |
-| model | 3.73 | 3.42 | 2.98 | 4.25 | |
-| jitter | 3.33 | 3.02 | 2.99 | 3.40 | |
-| loop | 0.61 | 0.57 | 0.59 | 0.67 | |
-| bias | 0.61 | 0.63 | 0.64 | 0.72 | |
-| rail | 0.07 | 0.06 | 0.07 | 0.04 | |
-| leak | | | | 0.07 | |
-| flow (once) | 1.37 | | | | |
-| reset (once) | 0.01 | | | | |
-| core (drawn core alone) | 2.58 | 2.34 | 2.49 | 2.33 | |
+| tune | 4.53 | 4.36 | 3.71 | 4.42 | 20.8 (6 at tt) |
+| push | 4.65 | 3.60 | 3.47 | 3.94 | 21.4 (6 at tt) |
+| start | 6.22 | 5.85 | 5.83 | 6.81 | |
+| states | 6.28 | | | | |
+| step | | 2.67 | | 2.92 | |
+| clamp | 1.94 | 1.80 | 1.76 | 2.30 | 27.7 (6 at tt, 6 at ff_hot) |
+| model | 3.07 | 2.73 | 2.67 | 3.26 | |
+| jitter | 4.89 | 4.60 | 4.54 | 4.92 | |
+| loop | 0.73 | 0.67 | 0.71 | 0.69 | |
+| bias | 0.67 | 0.67 | 0.66 | 0.66 | |
+| pump | 0.85 | 0.97 | 0.87 | 0.78 | |
+| rail | 0.05 | 0.05 | 0.05 | 0.04 | |
+| leak | | | | 0.09 | |
+| logic (once) | 2.47 | | | | |
+| flow (once) | 1.33 | | | | |
+| reset (once) | 0.00 | | | | |
+| core (drawn core alone) | 2.57 | 2.48 | 2.30 | 2.37 | |
 
-The whole run took 29.9 minutes on 8 cores (50.5 minutes for commit e260e5f, 29.2 minutes for commit
-acebb38 before the model, the rail bench and the logic came in). The three planted faults of the VCO's
-configuration took 73 s more. What brought the time down:
+The whole `.ci/run` took 27.0 minutes on 8 cores and 178.5 CPU-minutes (10,581 s of user and 132 s of
+system time, from `/usr/bin/time` around it), against 29.9 minutes for commit bd0e4ad and 209 CPU-minutes
+for commit bf1b1cd. CI may get a 2-core machine, where 178.5 CPU-minutes take about 90 minutes of its 120.
+The four planted faults of the VCO's configuration took 138 s, most of it the logic bench again. By their
+job times the pump bench, the logic bench with its fault and the jitter transient added about 15
+CPU-minutes, so reltol = 4e-4 (see Results) took about 45 off. What else keeps the time down:
 
 - The whole-VCO benches simulate the core with its merged fingers (see Layout), which took about a
   quarter off every run.
@@ -281,4 +296,4 @@ configuration took 73 s more. What brought the time down:
 - The clamp bench's running cases stop at 200 and 80 ns, and fail when their peak is within 20 ns of the
   end. start's runs end at 220 ns from enable and 60 ns from a forced state.
 - The step bench runs its three levels side by side and reruns only those off their aim.
-- `make tune` is no longer run beside the sign-off, whose tune bench runs the same curve.
+- The logic bench runs the VCO as its model, and the pump and the prescaler as stand-ins (`doc/logic.rst`).
