@@ -115,10 +115,16 @@ pll: venv netlists merged
 toggle:
 	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} sta -no_splash -exit benches/extra/toggle/toggle.tcl
 
-# the tuning curves with the schematic core at the four corners, which the datasheet's tuning plot shows
+# The tuning curves with the schematic core at the four corners, which the datasheet's tuning plot shows.
+# signoff sim exits 1 here, because without the layout's loads the clock is not read at 1.3 V and
+# tuning_high reads 0 (see the README), so the target checks instead that every corner printed its figures.
 schematic-tune: venv netlists model
-	$(RUN) signoff sim $(CONFIG) tune --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_hot -j 2 \
+	-$(RUN) signoff sim $(CONFIG) tune --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_hot -j 2 \
 		--out build/schematic_tune
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+		grep -q "^duty_max_pct = " build/schematic_tune/spec/tune/$$corner/command.log || \
+			{ echo "schematic-tune: no figures at $$corner"; exit 1; }; \
+	done
 
 # the datasheet's plots from a whole sign-off run in RUN (build/signoff/tulip_ring by default), made on commit
 # COMMIT, and from make schematic-tune, made on commit SCHEMATIC_COMMIT

@@ -91,7 +91,7 @@ def printed(log, pattern):
 
 
 def pushing(run, out, commit):
-    freqs = np.logspace(5, 9, 200)
+    freqs = np.logspace(3, 9, 300)
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         line = (run / "spec" / "model" / corner / "tulip_vco.model").read_text().split()
@@ -101,11 +101,11 @@ def pushing(run, out, commit):
         axes.loglog(freqs / 1e6, np.array(response) / 1e6, STYLE[corner], label=corner)
         static = float(printed(run / "spec" / "push" / corner / "command.log", r"^static_mhz_per_v = (\S+)")[0])
         tone = float(printed(run / "spec" / "model" / corner / "command.log", r"^pushing at 50 MHz: (\S+) MHz/V")[0])
-        axes.loglog([0.1, 50], [static, tone], STYLE[corner][0] + "o", fillstyle="none")
+        axes.loglog([1e-3, 50], [static, tone], STYLE[corner][0] + "o", fillstyle="none")
     axes.set_xlabel("frequency on vdd33 (MHz)")
     axes.set_ylabel("pushing (MHz/V)")
-    axes.set_title(f"Pushing from vdd33 at 1.5 GHz: the model (lines) and the transistors (circles,\n"
-                   f"static from push and 50 MHz from the model bench), CI run of {commit}", fontsize=9)
+    axes.set_title(f"Pushing from vdd33 at 1.5 GHz, CI run of {commit}: the model (lines) and the\n"
+                   f"transistors (circles: static from push, drawn at 1 kHz; 50 MHz from the model bench)", fontsize=8)
     axes.grid(True, which="both", color="0.85")
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -125,7 +125,7 @@ def locking(run, out, commit):
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (us)")
     lower.grid(True, color="0.85")
-    upper.set_title(f"PLL around the model at tt: cold start at 1.0 GHz, then 2.0 GHz from 4 us\n"
+    upper.set_title(f"PLL around the model at tt: cold start at 1.0 GHz, then 2.0 GHz from 7 us\n"
                     f"(VCO edges in each 10 ns reference cycle; logic bench, CI run of {commit})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "locking.png", dpi=DPI)
