@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from tulipring import pll, spice, waveform
-from tulipring.logic import RTL, ROOT, LogicError, detector_errors, pulses, run
+from tulipring.logic import RTL, ROOT, LogicError, detector_errors, pulses, reference_and_reset, run
 
 HARNESS = ROOT / "spice" / "tulip_pll_logic.spice"
 WRAPPER = ROOT / "benches" / "logic" / "tulip_pll_bench_cosim.sv"
@@ -54,7 +54,6 @@ PUMP_CURRENT = 21.3e-6
 
 def body(corner, program, parameters, first, second, change, stop):
     vdd = corner.vdd
-    period = 1 / REFERENCE_HZ
     bits = []
     for bit in range(4):
         before, after = (vdd if first >> bit & 1 else 0), (vdd if second >> bit & 1 else 0)
@@ -70,11 +69,7 @@ renable enable en 1k
 nvco vdd33 vdd 0 vctrl en clk tulipmodel
 
 * reference and reset through their source resistance, ratio changed as one word
-vreference source_reference 0 pulse(0 {vdd} 3n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})
-rreference source_reference reference 50
-vreset source_reset 0 pwl(0 0 {RESET_AT:.3e} 0 {RESET_AT + 100e-12:.4e} {vdd})
-rreset source_reset reset_n 1k
-{chr(10).join(bits)}
+{reference_and_reset(vdd, REFERENCE_HZ, RESET_AT)}{chr(10).join(bits)}
 xlogic vdd 0 reference clk reset_n ratio0 ratio1 ratio2 ratio3 up down divided tulip_pll_logic
 
 * pump and loop filter, from cold

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 import numpy as np
 
 from tulipring import pll, spice, waveform
-from tulipring.logic import RTL, LogicError, run
+from tulipring.logic import RTL, LogicError, reference_and_reset, run
 
 ROOT = spice.ROOT
 HARNESS = ROOT / "spice" / "tulip_pll_logic.spice"
@@ -38,7 +38,6 @@ TAIL_CYCLES = 50
 
 def body(corner, program):
     vdd = corner.vdd
-    period = 1 / REFERENCE_HZ
     bits = "\n".join(f"vratio{bit} ratio{bit} 0 {vdd if RATIO >> bit & 1 else 0}" for bit in range(4))
     return f"""
 .include {HARNESS}
@@ -51,11 +50,7 @@ rsupply supply vdd 0.5
 * enable, reference and reset through their source resistance
 venable source_enable 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + 100e-12:.4e} {vdd})
 renable source_enable en 1k
-vreference source_reference 0 pulse(0 {vdd} 3n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})
-rreference source_reference reference 50
-vreset source_reset 0 pwl(0 0 {RESET_AT:.3e} 0 {RESET_AT + 100e-12:.4e} {vdd})
-rreset source_reset reset_n 1k
-{bits}
+{reference_and_reset(vdd, REFERENCE_HZ, RESET_AT)}{bits}
 
 * the prescaler's input makes up the rest of the clock's 100 fF
 xvco vdd33 vdd 0 vctrl en clk tulip_vco

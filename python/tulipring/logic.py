@@ -86,6 +86,15 @@ def run(command, log, timeout, cwd=ROOT, env=None):
     return log.read_text(errors="replace")
 
 
+def reference_and_reset(vdd, reference_hz, reset_at):
+    """Deck lines for the reference clock and the reset release, each through its source resistance."""
+    period = 1 / reference_hz
+    return (f"vreference source_reference 0 pulse(0 {vdd} 3n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})\n"
+            "rreference source_reference reference 50\n"
+            f"vreset source_reset 0 pwl(0 0 {reset_at:.3e} 0 {reset_at + 100e-12:.4e} {vdd})\n"
+            "rreset source_reset reset_n 1k\n")
+
+
 def pulses(t, v, level):
     """(start, end) of every high pulse that starts and ends inside the trace."""
     from tulipring.waveform import crossings
