@@ -163,10 +163,10 @@ C {lab_pin.sym} -60 -420 0 0 {name=l28 sig_type=std_logic lab=vdd}
 N -60 420 4220 420 {}
 C {lab_pin.sym} -60 420 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {reference and cascode biases} 4800 -530 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4840 -260 0 0 {name=Mref l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4840 -260 0 0 {name=Mref l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 4860 0 0 0 {name=Rref w=0.5e-6 l=405e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4840 260 0 0 {name=Men l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {8u/2u diode: sets pbias} 4940 -340 0 0 0.22 0.22 {}
+T {16u/4u diode: sets pbias, large for matching} 4940 -340 0 0 0.22 0.22 {}
 T {rppd 0.5u x 405u: 10 uA at tt,
 rises with vdd33} 4940 -80 0 0 0.22 0.22 {}
 T {en low opens the reference} 4940 180 0 0 0.22 0.22 {}
@@ -187,13 +187,13 @@ C {lab_pin.sym} 4800 260 0 0 {name=l32 sig_type=std_logic lab=en}
 N 4860 260 4880 260 {}
 N 4880 260 4880 290 {}
 N 4880 290 4860 290 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5360 -260 0 0 {name=Mfeed l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5360 -260 0 0 {name=Mfeed l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5360 0 0 0 {name=Mrep l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5360 260 0 0 {name=Mnref l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of XMref into the NMOS reference} 5460 -340 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5360 260 0 0 {name=Mnref l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of XMref into the NMOS reference, 16u/4u} 5460 -340 0 0 0.22 0.22 {}
 T {replica of a steering cascode (same
 density as XMnc), gate at ncas} 5460 -80 0 0 0.22 0.22 {}
-T {8u/1u: NMOS reference, drain held at
+T {16u/2u: NMOS reference, drain held at
 the sink's own drain voltage} 5460 180 0 0 0.22 0.22 {}
 N 5380 -290 5380 -420 {}
 N 5340 -260 5320 -260 {}
@@ -499,10 +499,10 @@ C {lab_pin.sym} 10820 -420 0 0 {name=l96 sig_type=std_logic lab=vdd33}
 N 10820 420 12500 420 {}
 C {lab_pin.sym} 10820 420 0 0 {name=l97 sig_type=std_logic lab=vss}
 T {up source and down sink, steered to out or dump} 13080 -530 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 13120 -260 0 0 {name=Msource l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 13120 -260 0 0 {name=Msource l=4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 13120 0 0 0 {name=Mpc l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 13120 260 0 0 {name=Muo l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {16u/2u: twice XMref, 20 uA at tt} 13220 -340 0 0 0.22 0.22 {}
+T {32u/4u: twice XMref, 20 uA at tt} 13220 -340 0 0 0.22 0.22 {}
 T {cascode: the current holds over out
 0.3 to 1.5 V} 13220 -80 0 0 0.22 0.22 {}
 T {hv NMOS switch in triode, gate 0 to
@@ -539,12 +539,12 @@ N 13660 0 13680 0 {}
 C {lab_pin.sym} 13680 0 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 14160 -260 0 0 {name=Mdo l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 14160 0 0 0 {name=Mnc l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 14160 260 0 0 {name=Msink l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 14160 260 0 0 {name=Msink l=2u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2u against 1u for XMdd: a short pulse
 leaves XMdd on, and the wider switch
 takes the up path's share of current} 14260 -340 0 0 0.22 0.22 {}
 T {cascode, as XMpc} 14260 -80 0 0 0.22 0.22 {}
-T {16u/1u: twice XMnref} 14260 180 0 0 0.22 0.22 {}
+T {32u/2u: twice XMnref} 14260 180 0 0 0.22 0.22 {}
 N 14180 -290 14180 -320 {}
 C {lab_pin.sym} 14180 -320 3 0 {name=l110 sig_type=std_logic lab=out}
 N 14140 -260 14120 -260 {}

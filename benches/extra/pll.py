@@ -75,7 +75,8 @@ wrdata pll.txt v(clk) v(prescaled) v(reference) v(divided) v(vctrl) v(xvco.vring
 
 def main():
     began = clock.time()
-    corner = spice.standalone("tt", ROOT / "build" / "extra" / "pll" / f"ratio{RATIO}_from{PRECHARGE:.2f}V")
+    # ngspice lowercases the deck, the path of the cosim program included, so the folder name is lowercase
+    corner = spice.standalone("tt", ROOT / "build" / "extra" / "pll" / f"ratio{RATIO}_precharged")
     extra = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in EXTRA_CELLS]
     missing = [str(path) for path in extra if not path.exists()]
     if missing:

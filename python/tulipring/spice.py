@@ -121,8 +121,10 @@ def _run(corner, name, body, title, transient_op):
     output = log.read_text(errors="replace")
     if not transient_op and "Transient op started" in output:
         raise OperatingPointError(f"{deck.name}: the operating point failed (see {log})")
+    # d_cosim only warns when its program does not load, and then runs with no logic at all
     errors = [line for line in output.splitlines()
-              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line]
+              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line
+              or "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line]
     if process.returncode != 0 or errors:
         raise SimulationError(f"{deck.name}: {errors[0] if errors else 'ngspice exit ' + str(process.returncode)}"
                               f" (see {log})")

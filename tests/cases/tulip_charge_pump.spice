@@ -1,4 +1,4 @@
-* made by xschem 3.4.7 (make netlists) from xschem/tulip_charge_pump.sch, with the pump's current and the filter sized for the loop's margin
+* made by xschem 3.4.7 (make netlists) from xschem/tulip_charge_pump.sch, with the reference and output mirrors at four times their first area
 .subckt tulip_charge_pump vdd33 vdd vss up down en out
 *.PININFO vdd33:B vdd:B vss:B up:B down:B en:B out:B
 XMup1p up1 up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
@@ -19,12 +19,12 @@ XMdn4p dcomp dn2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMdn4n dcomp dn2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMref pbias pbias vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMref pbias pbias vdd33 vdd33 sg13_hv_pmos w=16u l=4u ng=2 m=1
 XRref pbias rbot vss rppd w=0.5e-6 l=405e-6 m=1 b=0
 XMen rbot en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XMfeed nbias pbias vdd33 vdd33 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMfeed nbias pbias vdd33 vdd33 sg13_hv_pmos w=16u l=4u ng=2 m=1
 XMrep nbias ncas nrep vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-XMnref nrep nbias vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1
+XMnref nrep nbias vss vss sg13_hv_nmos w=16u l=2u ng=2 m=1
 XMoff nbias enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMptop pstack pstack vdd33 vdd33 sg13_hv_pmos w=1u l=2u ng=1 m=1
 XMpcas pcas pcas pstack pstack sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
@@ -58,13 +58,13 @@ XMdonp don dlatch vdd33 vdd33 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XMdonn don dlatch vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XMdoffp doff dlatchb vdd33 vdd33 sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XMdoffn doff dlatchb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XMsource ptop pbias vdd33 vdd33 sg13_hv_pmos w=16u l=2u ng=2 m=1
+XMsource ptop pbias vdd33 vdd33 sg13_hv_pmos w=32u l=4u ng=4 m=1
 XMpc psw pcas ptop vdd33 sg13_hv_pmos w=8u l=0.5u ng=1 m=1
 XMuo psw uon out vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMud psw uoff dump vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMdo out don nsw vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XMnc nsw ncas nbot vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-XMsink nbot nbias vss vss sg13_hv_nmos w=16u l=1u ng=2 m=1
+XMsink nbot nbias vss vss sg13_hv_nmos w=32u l=2u ng=4 m=1
 XMdd dump doff nsw vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMtail tail pbias vdd33 vdd33 sg13_hv_pmos w=16u l=2u ng=2 m=1
 XMinp fold out tail tail sg13_hv_pmos w=8u l=1u ng=1 m=1
