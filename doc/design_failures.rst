@@ -333,3 +333,20 @@ then rested 22 to 26 ps off for 2.5 us at ratio 5 and never met a 20 ps lock win
 the clear in the RTL (``assign #`` under a define) was tried for the bench, and d_cosim stopped with a time
 reversal in Icarus, because the delayed event lay ahead of ngspice's time when ngspice stepped back. The
 bench takes lock at 50 ps until the clear has a delay of its own in the design, which stays open.
+
+Charge pump matching over mismatch
+----------------------------------
+At the corners the pump's up and down currents matched within 0.3 to 1.2 %, but thirty fixed-seed samples
+at tt gave 2.8 % mean and 2.5 % sigma, and one sample reached 11.3 % (commit 1104e7b). The mirrors that set
+the two currents were small (8 um by 2 um PMOS, 8 um by 1 um NMOS references) for what a current match
+asks. Their area went up four times, with the length doubled, and mean plus three sigma fell from 10.2 % to
+4.7 % (commit 2c74350). The same samples showed that the pump bench's pulse runs lose their operating
+point in four samples of thirty, which is open.
+
+A d_cosim program that did not load
+-----------------------------------
+The first run of ``make pll`` with the resized pump ran for 47 minutes with no logic at all. ngspice
+lowercases the deck, the path in d_cosim's arguments too, and the run folder's name had a capital V, so
+Icarus could not open its program, and d_cosim only warned and held its outputs low. The folder name is now
+lowercase, and ``spice.run`` fails a run whose log says that the program did not load or that d_cosim's
+vectors do not match.

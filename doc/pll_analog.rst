@@ -42,7 +42,7 @@ against 1 um for the others. This widening sets the down path's share equal to t
 3.3 V also couples about 100 uA spikes into ``out`` at each edge. They cancel over a pulse, but the
 small net charges in the table are differences of these large spikes.
 
-Biasing: an rppd (0.5 um by 405 um) from a PMOS diode (8 um by 2 um) sets 10 uA, which rises with
+Biasing: an rppd (0.5 um by 405 um) from a PMOS diode (16 um by 4 um) sets 10 uA, which rises with
 ``vdd33``. The first steering pump ran at 30 uA, and the resistor was lengthened by half when the loop
 filter was resized (below), so the pump now gives about 21 uA at tt, 17 uA at the slow corners and 27 uA
 at ff_hot. An hv NMOS switch in that branch opens it when ``en`` is low, and a second one then holds the
@@ -72,40 +72,54 @@ A cold start from a discharged filter slews vctrl at about 0.23 V/us at tt, so t
 to reach the top channel. The pump bench prints the bandwidth and margin from the simulated filter
 impedance and the corner's own pump current, at 5.2 and 7.6 GHz/V and N = 10 and 20.
 
+Matching
+--------
+The up current comes from one PMOS mirror and the down current from a PMOS copy into an NMOS mirror, so
+their match rests on the devices' mismatch more than on the corners. Thirty fixed-seed samples of the pump
+bench at tt (``signoff sim signoff/tulip_ring.toml pump --corner tt --samples 30``) gave a worst mismatch
+over ``out`` = 0.5 to 1.2 V of 2.8 % mean and 2.5 % sigma with the first sizes (commit 1104e7b), 11.3 % at
+worst, so mean plus three sigma was 10.2 %. The reference and output mirrors now have four times that area
+(the PMOS at 4 um length, the NMOS at 2 um), and the same samples give 1.5 % mean and 1.1 % sigma, 3.9 % at
+worst, so mean plus three sigma is 4.7 % (commit 2c74350). The row pump_mismatch_samples holds the first
+six samples to 5 % in CI. In four of the thirty samples (9, 10, 26 and 28) the pulse runs' operating point
+failed, also from the idle pump at 0.4 V, so those samples give no pulse charges.
+
 Figures
 -------
-The pump bench of the clean-clone CI run of commit 256cc6e. Currents are into ``out``, held by a source
-through the filter. Both inputs are driven through 1 kOhm with 30 ps edges. A pulse is 150 ps wide at half
-height, and its charge is integrated over 5 ns. The ideal charge is the current at that ``out`` times
-150 ps (about 3.2 fC at tt). Supply power is taken from a transient with both inputs low and ``out`` at
-0.85 V. The loop figures are over 5.2 and 7.6 GHz/V and N = 10 and 20.
+``signoff sim signoff/tulip_ring.toml pump --corner tt,ss_cold,ss_hot,ff_hot`` on commit 2c74350, after
+the mirrors were enlarged. Before that, the clean-clone CI run of commit 256cc6e gave currents within
+0.2 uA of these, pulse charges within 0.2 fC, and an enable charge of 1.8 to 2.7 fC. Currents are into ``out``, held by a source through the filter. Both inputs are
+driven through 1 kOhm with 30 ps edges. A pulse is 150 ps wide at half height, and its charge is integrated
+over 5 ns. The ideal charge is the current at that ``out`` times 150 ps (about 3.2 fC at tt). Supply power
+is taken from a transient with both inputs low and ``out`` at 0.85 V. The loop figures are over 5.2 and
+7.6 GHz/V and N = 10 and 20.
 
 ====================================  ========  ========  ========  ========
 figure                                tt        ss_cold   ss_hot    ff_hot
 ====================================  ========  ========  ========  ========
-up at 0.85 V (uA)                     21.29     16.62     16.61     26.75
-down at 0.85 V (uA)                   21.33     16.64     16.62     26.73
-mismatch, 0.5 to 1.2 V (%)            0.45      0.29      0.65      1.18
-least current, 0.3 to 1.5 V (uA)      20.97     16.44     16.23     25.67
+up at 0.85 V (uA)                     21.19     16.54     16.52     26.61
+down at 0.85 V (uA)                   21.23     16.56     16.54     26.62
+mismatch, 0.5 to 1.2 V (%)            0.36      0.24      0.47      0.79
+least current, 0.3 to 1.5 V (uA)      21.00     16.42     16.25     25.71
 leakage, inputs low (nA)              0.023     0.023     0.023     0.023
-lone up at 0.5 V (fC)                 4.14      3.85      3.15      2.98
-lone down at 0.5 V (fC)               -3.03     -3.01     -2.05     -1.00
-pair at 0.5 V (fC)                    1.86      1.73      1.35      1.02
-lone up at 0.85 V (fC)                3.50      3.29      2.52      2.15
-lone down at 0.85 V (fC)              -3.54     -3.39     -2.41     -1.66
-pair at 0.85 V (fC)                   0.56      0.52      0.44      0.46
-lone up at 1.2 V (fC)                 3.16      2.96      2.20      1.79
-lone down at 1.2 V (fC)               -3.60     -3.42     -2.28     -1.63
-pair at 1.2 V (fC)                    0.03      -0.04     0.24      0.36
-lone pulse over ideal, least          0.95      1.19      0.83      0.25
-lone pulse over ideal, most           1.30      1.54      1.26      0.74
-enable (fC)                           2.25      1.89      1.78      2.69
-highest lv pull-down drain (V)        1.12      1.24      1.05      0.93
-idle vdd33 current (uA)               69.2      54.2      53.6      86.7
-idle power (mW)                       0.228     0.163     0.161     0.312
-least loop bandwidth (MHz)            1.86      1.58      1.60      2.15
-greatest loop bandwidth (MHz)         4.79      4.10      4.17      5.47
-least phase margin (deg)              49.7      52.5      52.2      47.0
+lone up at 0.5 V (fC)                 4.12      3.82      3.15      3.07
+lone down at 0.5 V (fC)               -3.07     -3.03     -2.14     -1.09
+pair at 0.5 V (fC)                    1.81      1.67      1.28      1.18
+lone up at 0.85 V (fC)                3.50      3.29      2.55      2.23
+lone down at 0.85 V (fC)              -3.54     -3.39     -2.47     -1.79
+pair at 0.85 V (fC)                   0.57      0.52      0.41      0.53
+lone up at 1.2 V (fC)                 3.18      2.97      2.25      1.89
+lone down at 1.2 V (fC)               -3.58     -3.40     -2.31     -1.73
+pair at 1.2 V (fC)                    0.08      -0.01     0.24      0.43
+lone pulse over ideal, least          0.97      1.20      0.87      0.28
+lone pulse over ideal, most           1.30      1.54      1.27      0.77
+enable (fC)                           1.25      1.03      1.10      1.20
+highest lv pull-down drain (V)        1.12      1.24      1.06      0.94
+idle vdd33 current (uA)               69.7      54.7      53.9      87.2
+idle power (mW)                       0.230     0.164     0.162     0.314
+least loop bandwidth (MHz)            1.85      1.57      1.59      2.14
+greatest loop bandwidth (MHz)         4.77      4.08      4.15      5.45
+least phase margin (deg)              49.8      52.6      52.3      47.1
 ====================================  ========  ========  ========  ========
 
 The bench takes about 50 s of CPU a corner. Leakage reads 0.023 nA at every corner and both temperatures,
@@ -114,13 +128,13 @@ which we have not traced. Either way it is far below the row's 1 nA.
 
 Open
 ----
-- The pair's net charge is within 0.5 fC at ``out`` = 1.2 V and at 0.85 V (0.56 fC at tt), but not at
-  0.5 V (1.0 to 1.9 fC), where the down path loses part of its charge. At 0.5 V the sink's cascode is
+- The pair's net charge is within 0.5 fC at ``out`` = 1.2 V, about 0.5 fC at 0.85 V, and not within it at
+  0.5 V (1.2 to 1.8 fC), where the down path loses part of its charge. At 0.5 V the sink's cascode is
   left with about 0.1 V. The share trim of the down switch only holds near 0.85 V.
-- A lone 150 ps pulse gives 0.83 to 1.54 times its ideal charge at tt and the slow corners, and only
-  0.25 to 0.74 times at ff_hot, because the latch does not flip within the pulse. A faster level shifter (a set and
+- A lone 150 ps pulse gives 0.87 to 1.54 times its ideal charge at tt and the slow corners, and only
+  0.28 to 0.77 times at ff_hot, because the latch does not flip within the pulse. A faster level shifter (a set and
   reset pulse pair into a latch on ``vdd33``) would let the switch to ``dump`` open and remove the trim.
-- Enable moves 1.8 to 2.7 fC into ``out``, most of one pulse.
+- Enable moves 1.0 to 1.3 fC into ``out``, about a third of one pulse.
 - The dump follower is a feedback amplifier whose stability has not been shown.
 - The loop's margin is 47 to 52 degrees at its worst corner and ratio, where 60 would be usual, because one
   pump current serves every ratio. A pump current that scales with N would narrow the spread by half.

@@ -451,3 +451,31 @@ Prescaler and toggle flop
 two crossings (ss_cold at 1.32 V, ff_hot at 1.08 V). ``make toggle`` times the kit's fastest flop as a
 divide-by-2 at 2 GHz. Both were run on commit 8bdba5c, and their results, with the reason for the
 prescaler, are in the PLL logic document under "Why a transistor prescaler".
+
+Model parameters
+----------------
+``make model-params`` runs the model bench at each corner and writes the fitted ``.model`` line of each into
+``model/params/CORNER.model``, with a first line that names the corner and the commit. The files in the
+repository were made on commit 3e19d47, whose VCO is the one of every later commit so far. The logic bench
+reads ``tt.model``. The run must be repeated when a block of the VCO changes, and it takes about four
+CPU-minutes a corner.
+
+Tuning with the schematic core
+------------------------------
+``make schematic-tune`` runs the tune bench with the schematic core at the four corners. The datasheet's
+tuning plot shows it beside the extracted core. It was run on commit 256cc6e. ``signoff sim`` exits 1 there,
+because without the layout's loads the ring runs at 4.86 to 7.28 GHz at 1.3 V and the shaper does not
+follow it at tt, ss_cold and ss_hot, so tuning_high reads 0, as the README explains. The target checks that
+every corner printed its figures instead. f_low was 0.9104, 0.8965, 0.7019 and 0.4359 GHz and the gain
+ratio 1.3435, 1.3648, 1.2399 and 1.2538 at tt, ss_cold, ss_hot and ff_hot.
+
+Charge pump over mismatch
+-------------------------
+``signoff sim signoff/tulip_ring.toml pump --corner tt --samples 30 -j 6`` runs thirty fixed-seed samples of
+the pump bench (its first six are CI's). The results are in ``doc/pll_analog.rst`` under Matching: 10.2 %
+at mean plus three sigma with the first mirrors (commit 1104e7b), and 4.7 % with the larger ones (commit
+2c74350), against the 5 % of the row pump_mismatch_samples.
+
+PLL with every block as transistors
+-----------------------------------
+PLL_TRANSISTORS

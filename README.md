@@ -80,12 +80,17 @@ rows supply_spur and period_jitter were not met, and they gate nothing. What is 
 | flow_violations | 0, tt | 0 |  |  |  | met |
 | flow_setup_slack (ns) | at least 0, slow and fast | 0.106 |  |  |  | met |
 | flow_hold_slack (ns) | at least 0, slow and fast | 0.097 |  |  |  | met |
-| pump_mismatch (%, own row) | at most 5 | 0.45 | 0.29 | 0.65 | 1.18 | met |
+| pump_mismatch (%, own row) | at most 5 | 0.36 | 0.24 | 0.47 | 0.79 | met |
+| pump_mismatch_samples (%, own row) | at most 5 | 3.89 (worst of 30; mean + 3 sigma 4.74) | | | | met |
 | pump_leakage (nA, own row) | at most 1 | 0.023 | 0.023 | 0.023 | 0.023 | met |
-| pump_loop_margin (deg, own row) | at least 45 | 49.7 | 52.5 | 52.2 | 47.0 | met |
+| pump_loop_margin (deg, own row) | at least 45 | 49.8 | 52.6 | 52.3 | 47.1 | met |
 
 The period jitter figure is the larger of two estimates, given in brackets as .noise / transient. The
-transient one carries only the ring's own device noise (see the datasheet).
+transient one carries only the ring's own device noise (see the datasheet). The pump rows are from
+`signoff sim` of commit 2c74350, whose pump has its mirrors at four times the area of the CI run's (for
+matching, see `doc/pll_analog.rst`), at the four corners and on thirty samples at tt. Its first six samples
+are the ones that CI runs. Four of the thirty runs printed their mismatch and then lost the operating point
+of a pulse run, which is open.
 
 Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.30 mV per
 volt of vdd33 at tt. The runs take reltol = 4e-4 since commit e84f468, where they took 1e-4, which cut the
