@@ -245,7 +245,8 @@ def main():
             fc, margin = crossover(frequency, impedance, current, kvco, ratio)
             worst_margin = min(worst_margin, margin)
             bands.append(fc)
-            print(f"  Kvco {kvco / 1e9:.1f} GHz/V, N {ratio}: bandwidth {fc / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
+            print(f"  Kvco {kvco / 1e9:.1f} GHz/V, N {ratio}: bandwidth {fc / 1e6:.2f} MHz, "
+                  f"phase margin {margin:.1f} deg")
     print(f"loop_bw_min_mhz = {min(bands) / 1e6:.3f}")
     print(f"loop_bw_max_mhz = {max(bands) / 1e6:.3f}")
     print(f"loop_pm_min_deg = {worst_margin:.2f}")

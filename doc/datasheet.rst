@@ -323,14 +323,69 @@ about a fifth of a step, and the loop filter below is sized with it. Hold en low
 The PLL around the VCO is part of this IP, and ``doc/logic.rst`` and ``doc/pll_analog.rst`` describe it.
 The VCO's clock meets ``tulip_prescaler``, a transistor divide-by-2, and then a synthesised LFSR divider of
 ratio 5 to 10 and a phase-frequency detector, so that a 100 MHz reference locks the VCO at 1.0 to 2.0 GHz in
-200 MHz steps. The detector drives ``tulip_charge_pump``, which steers about 21 uA at tt (17 to 27 uA over
+200 MHz steps. The detector drives ``tulip_charge_pump``, which steers about 21 uA at tt (16.5 to 26.6 uA over
 the corners) from vdd33 into ``tulip_loop_filter`` (2.0 kOhm in series with 90 pF, and 3 pF across). The
 loop's bandwidth is 1.6 to 5.5 MHz and its phase margin at least 47 degrees over the corners, the band and
 N = 10 to 20, counting the regulator's pole and tail and the detector's delay. The prescaler's input adds
 7.5 um of gate width to the 100 fF clock load. The logic closes timing at the kit's slow and fast corners
 with a 5 % derate and passes its reset test in Icarus.
 
-PLL_FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Pump current
+     - out 0.85 V
+     - 16.5
+     - 21.2
+     - 26.6
+     - uA
+     - schematic
+   * - Pump up and down mismatch
+     - out 0.5 to 1.2 V, 30 samples at tt
+     -
+     - 1.5 (mean)
+     - 4.7 (mean + 3 sigma)
+     - %
+     - schematic
+   * - Loop bandwidth
+     - 5.2 to 7.6 GHz/V, N 10 to 20
+     - 1.58
+     -
+     - 5.47
+     - MHz
+     - schematic
+   * - Loop phase margin
+     - as above, with the regulator and the detector's delay
+     - 47.1
+     - 49.8
+     -
+     - deg
+     - schematic
+   * - Lock from a cold start
+     - filter discharged, ratio 5, 7 and 10, tt
+     - 419
+     -
+     - 497
+     - reference cycles
+     - model
+   * - Lock after a channel change
+     - 5 to 10, 10 to 5, 7 to 8, tt
+     - 65
+     -
+     - 149
+     - reference cycles
+     - model
+
+The pump figures are from ``signoff sim`` of commit 2c74350 (``doc/pll_analog.rst``), and the locks are
+from the logic bench of the clean-clone CI run of commit 256cc6e, where lock is 50 reference cycles in a row
+with the right count of VCO edges and a phase error under 50 ps. PLL_TRANSISTORS_SHORT
 
 .. image:: pushing.png
 

@@ -102,7 +102,7 @@ def phase_errors(reference, feedback, period):
 def judge(segment, reference, feedback, clock_rises, time, vctrl, period, expected, phase_limit, run_cycles,
           vctrl_limits):
     """Lock of one segment: the first of `run_cycles` consecutive reference cycles, each with `expected`
-    VCO edges (counted from half a VCO period before its reference edge) and |phase error| under phase_limit, must begin within segment.lock_within cycles of the
+    VCO edges and |phase error| under phase_limit, must begin within segment.lock_within cycles of the
     segment's start. From there on every cycle keeps `expected` edges and a feedback edge, and vctrl stays
     within vctrl_limits."""
     reference = rising("reference", reference)
