@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from tulipring import spice, waveform
+from tulipring.loopgain import margin_from_overshoot
 
 # where the currents are printed, the range the mismatch is taken over, and the range it must still pump over
 LEVELS = (0.5, 0.85, 1.2)
@@ -31,6 +32,8 @@ KVCO = (5.2e9, 7.6e9)
 RATIO = (10, 20)
 REGULATOR = ((0.8, 5e-9), (0.2, 14e-9))
 DELAY = 5e-9
+# small enough that the follower stays linear
+FOLLOWER_STEP = 0.02
 
 
 def cells(corner, up, down, enable):
@@ -125,6 +128,40 @@ wrdata {name}.txt iout v(up) v(down) v(en) {stress}
     return values
 
 
+def follower_step(corner):
+    """The dump follower's closed-loop step: out stepped by FOLLOWER_STEP with both inputs low; returns the
+    overshoot of dump as a fraction of its step and the time it took to settle within 2 %."""
+    # dump follows out with a time constant near 10 ns, so the run lasts well beyond it
+    start, stop = 2e-9, 150e-9
+    level = 0.85
+    body = cells(corner, 0, 0, corner.vdd) + f"""
+vout out 0 pwl(0 {level} {start:.4e} {level} {start + EDGE:.4e} {level + FOLLOWER_STEP})
+.control
+set num_threads=1
+tran 5p {stop:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata follower.txt v(xpump.dump)
+.endc
+"""
+    spice.run(corner, "follower", body, "dump follower step", seeds=(cells(corner, 0, 0, corner.vdd) +
+                                                                     f"vout out 0 {level}\n",))
+    data = waveform.read_wrdata(corner.folder / "follower.txt")
+    time, dump = data["time"], data["v(xpump.dump)"]
+    if time[-1] < stop * 0.999:
+        raise waveform.TruncatedError(f"the follower run stopped at {time[-1] * 1e9:.1f} ns")
+    before = waveform.time_average(time, dump, start - 1e-9, start)
+    final = waveform.time_average(time, dump, stop - 10e-9, stop)
+    size = final - before
+    if size < 0.5 * FOLLOWER_STEP:
+        raise waveform.WaveformError(f"dump moved {size * 1e3:.2f} mV for a {FOLLOWER_STEP * 1e3:.0f} mV step of out")
+    after = time > start
+    overshoot = max(0.0, float(np.max(dump[after] - final)) / size)
+    outside = np.flatnonzero(after & (np.abs(dump - final) > 0.02 * size))
+    settle = float(time[outside[-1]] - start) if outside.size else 0.0
+    return overshoot, settle, size
+
+
 def filter_impedance(corner):
     body = """
 iprobe 0 vctrl dc 0 ac 1
@@ -186,6 +223,14 @@ def main():
     print(f"smallest current over out {SWEEP[0]} to {SWEEP[1]} V: up {up.min() * 1e6:.2f} uA, "
           f"down {down.min() * 1e6:.2f} uA")
     print(f"i_min_ua = {min(up.min(), down.min()) * 1e6:.3f}")
+
+    overshoot, settle, size = follower_step(corner)
+    print(f"dump follower, both inputs low, out stepped from 0.85 V by {FOLLOWER_STEP * 1e3:.0f} mV: dump moves "
+          f"{size * 1e3:.2f} mV, overshoots {100 * overshoot:.1f} % and settles within 2 % in {settle * 1e9:.2f} ns; "
+          f"a two-pole loop with that overshoot has {margin_from_overshoot(overshoot):.1f} deg (76.3 deg stands for "
+          f"no overshoot, that is, at least that much)")
+    print(f"follower_overshoot_pct = {100 * overshoot:.2f}")
+    print(f"follower_pm_deg = {margin_from_overshoot(overshoot):.2f}")
 
     leak_out, leak = sweep(corner, "leak", 0, 0, LEAK)
     k = int(np.argmax(np.abs(leak)))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """step: the regulator's response to a small vctrl step with the ring running at 1.0, 1.5 and 2.0 GHz."""
 
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import numpy as np
 
 from tulipring import spice, vco, waveform
+from tulipring.loopgain import margin_from_overshoot
 
 TARGETS = [1.0e9, 1.5e9, 2.0e9]
 STEP = 0.01
@@ -23,16 +23,6 @@ SAMPLE = 5e-12
 PASSES = 3
 # each pass aims well inside the 2 % that a figure allows
 AIM = 0.005
-
-
-def margin_from_overshoot(overshoot):
-    """Phase margin of a two-pole loop whose closed-loop step overshoots by `overshoot` (a fraction)."""
-    if overshoot <= 0:
-        zeta = 1.0
-    else:
-        log = math.log(overshoot)
-        zeta = min(1.0, -log / math.sqrt(math.pi ** 2 + log ** 2))
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
 def averaged(time, trace, period):

@@ -84,6 +84,12 @@ worst, so mean plus three sigma is 4.7 % (commit 2c74350). The row pump_mismatch
 six samples to 5 % in CI. In four of the thirty samples (9, 10, 26 and 28) the pulse runs' operating point
 failed, also from the idle pump at 0.4 V, so those samples give no pulse charges.
 
+The dump follower is a feedback amplifier, so the pump bench steps ``out`` by 20 mV with both inputs low
+and watches ``dump``. At every corner ``dump`` followed without overshoot, as a single pole of about 10 ns
+at tt, and settled within 2 % in 48 to 79 ns (``signoff sim`` of commit 2c74350 with this bench). The bench
+prints the margin of a two-pole loop with that overshoot (75 to 76 degrees, where 76.3 stands for none), and
+the row pump_follower_margin holds it to 45 degrees.
+
 Figures
 -------
 ``signoff sim signoff/tulip_ring.toml pump --corner tt,ss_cold,ss_hot,ff_hot`` on commit 2c74350, after
@@ -135,6 +141,5 @@ Open
   0.28 to 0.77 times at ff_hot, because the latch does not flip within the pulse. A faster level shifter (a set and
   reset pulse pair into a latch on ``vdd33``) would let the switch to ``dump`` open and remove the trim.
 - Enable moves 1.0 to 1.3 fC into ``out``, about a third of one pulse.
-- The dump follower is a feedback amplifier whose stability has not been shown.
 - The loop's margin is 47 to 52 degrees at its worst corner and ratio, where 60 would be usual, because one
   pump current serves every ratio. A pump current that scales with N would narrow the spread by half.

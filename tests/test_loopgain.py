@@ -83,3 +83,13 @@ def test_worst_in_both_orders():
     rows = [("0.4 V", 3e7, 72.0), ("1.2 V", 4e7, 48.5)]
     assert worst(rows)[0] == "1.2 V"
     assert worst(rows[::-1])[0] == "1.2 V"
+
+
+def test_margin_from_overshoot_of_known_second_order_loops():
+    from tulipring.loopgain import margin_from_overshoot
+
+    # zeta 0.5 overshoots by 16.3 % and has 51.8 degrees; zeta 1 has none and 76.3 degrees
+    assert margin_from_overshoot(0.163) == pytest.approx(51.8, abs=0.3)
+    assert margin_from_overshoot(0.0) == pytest.approx(76.3, abs=0.1)
+    # more overshoot, less margin
+    assert margin_from_overshoot(0.40) < margin_from_overshoot(0.10)

@@ -1,5 +1,7 @@
 """Loop gain from a double injection at one break point, and its phase margin."""
 
+import math
+
 import numpy as np
 
 from .waveform import WaveformError
@@ -57,3 +59,13 @@ def worst(margins):
     if not margins:
         raise WaveformError("no loop was measured")
     return min(margins, key=lambda row: row[2])
+
+
+def margin_from_overshoot(overshoot):
+    """Phase margin of a two-pole loop whose closed-loop step overshoots by `overshoot` (a fraction)."""
+    if overshoot <= 0:
+        zeta = 1.0
+    else:
+        log = math.log(overshoot)
+        zeta = min(1.0, -log / math.sqrt(math.pi ** 2 + log ** 2))
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
