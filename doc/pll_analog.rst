@@ -86,7 +86,7 @@ failed, also from the idle pump at 0.4 V, so those samples give no pulse charges
 
 The dump follower is a feedback amplifier, so the pump bench steps ``out`` by 20 mV with both inputs low
 and watches ``dump``. At every corner ``dump`` followed without overshoot, as a single pole of about 10 ns
-at tt, and settled within 2 % in 48 to 79 ns (``signoff sim`` of commit 2c74350 with this bench). The bench
+at tt, and settled within 2 % in 48 to 79 ns (``signoff sim`` of commit af2940b). The bench
 prints the margin of a two-pole loop with that overshoot (75 to 76 degrees, where 76.3 stands for none), and
 the row pump_follower_margin holds it to 45 degrees.
 

@@ -84,13 +84,14 @@ rows supply_spur and period_jitter were not met, and they gate nothing. What is 
 | pump_mismatch_samples (%, own row) | at most 5 | 3.89 (worst of 30; mean + 3 sigma 4.74) | | | | met |
 | pump_leakage (nA, own row) | at most 1 | 0.023 | 0.023 | 0.023 | 0.023 | met |
 | pump_loop_margin (deg, own row) | at least 45 | 49.8 | 52.6 | 52.3 | 47.1 | met |
+| pump_follower_margin (deg, own row; no overshoot at any corner) | at least 45 | 75.7 | 75.2 | 74.7 | 75.5 | met |
 
 The period jitter figure is the larger of two estimates, given in brackets as .noise / transient. The
 transient one carries only the ring's own device noise (see the datasheet). The pump rows are from
-`signoff sim` of commit 2c74350, whose pump has its mirrors at four times the area of the CI run's (for
-matching, see `doc/pll_analog.rst`), at the four corners and on thirty samples at tt. Its first six samples
-are the ones that CI runs. Four of the thirty runs printed their mismatch and then lost the operating point
-of a pulse run, which is open.
+`signoff sim` of commit 2c74350 (pump_follower_margin of commit af2940b), whose pump has its mirrors at
+four times the area of the CI run's (for matching, see `doc/pll_analog.rst`), at the four corners and on
+thirty samples at tt. Its first six samples are the ones that CI runs. Four of the thirty runs printed
+their mismatch and then lost the operating point of a pulse run, which is open.
 
 Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.30 mV per
 volt of vdd33 at tt. The runs take reltol = 4e-4 since commit e84f468, where they took 1e-4, which cut the
@@ -246,7 +247,7 @@ and mobility spread scales with the whole device's area either way.
 | reset | the PLL logic's RTL in Icarus, every output after reset | unknown_outputs |
 | flow | the PLL logic through the kit's stock OpenROAD flow, then timed at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 | cosim | the prescaler as transistors and the logic through d_cosim, driven by a clock source at 1.0 to 2.0 GHz (no row yet; `make cosim`) | failures |
-| pump | the charge pump into a held out, swept 0.3 to 1.5 V with each input high and both low; 150 ps pulses alone and in pairs at out 0.5, 0.85 and 1.2 V; the loop filter's impedance in .ac | mismatch_pct, leak_na, net_charge_fc, loop_pm_min_deg, loop_bw_min_mhz, loop_bw_max_mhz |
+| pump | the charge pump into a held out, swept 0.3 to 1.5 V with each input high and both low; 150 ps pulses alone and in pairs at out 0.5, 0.85 and 1.2 V; the loop filter's impedance in .ac; a 20 mV step of out for the dump follower | mismatch_pct, leak_na, net_charge_fc, loop_pm_min_deg, loop_bw_min_mhz, loop_bw_max_mhz, follower_pm_deg |
 | logic | the PLL around the VCO model fitted at tt (`model/params/tt.model`), the logic in d_cosim behind a behavioural divide-by-2, the loop filter as kit devices and the pump as a current source; three cold starts (ratio 5, 10 and 7) each followed by a channel change (to 10, 5 and 8) | failures: divider counts, detector pulses, locks not reached in time, edge counts and cycle slips after lock |
 
 Every bench that names a frequency finds its control voltage on settled levels. A staircase down from
