@@ -394,12 +394,12 @@ those corners are indicative.
        pump's dump follower has no stability check. A PLL of the whole VCO as transistors costs about
        0.3 to 2 hours a corner.
      - blocks
-     - Partly. The pump's mismatch, leakage and loop margin are rows of the project's own at every
-       corner. The PLL with every block as transistors stays a make target (``make pll``), because the
-       specification asks for it over a few hundred reference cycles, which costs far more than CI has.
-       The dump follower's stability is not shown.
-     - ``pump`` (rows pump_mismatch, pump_leakage, pump_loop_margin), ``make pll`` in ``doc/runs.rst``;
-       the follower is listed in ``signoff/pending`` (pll_analog).
+     - Partly. The pump's mismatch (at the corners and on six samples), leakage, loop margin and dump
+       follower's step are rows of the project's own. The PLL with every block as transistors stays a
+       make target (``make pll``), because the specification asks for it over a few hundred reference
+       cycles, which costs far more than CI has.
+     - ``pump`` (rows pump_mismatch, pump_mismatch_samples, pump_leakage, pump_loop_margin,
+       pump_follower_margin), ``make pll`` in ``doc/runs.rst``.
    * - P2
      - The filter was sized for 3 to 5 GHz/V, while the band's control gain is 5.2 to 7.6 GHz/V over the
        corners. With the regulator's pole and tail and the detector's delay, the first filter (3.2 kOhm,
