@@ -104,7 +104,7 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are over the four corners, and typical is tt. Every figure is from the clean-clone
-CI run of commit 256cc6e (``signoff run`` of both configurations), with the drawn core extracted inside
+CI run of commit 36df366 (``signoff run`` of both configurations), with the drawn core extracted inside
 the whole VCO and the other blocks as schematics. The source column says which netlist made the
 figure, and "six samples" marks the fixed-seed mismatch samples at tt.
 
@@ -302,7 +302,7 @@ probe on the node is then the stages' current noise there, 0.9 to 3.3 pA/√Hz o
 varies by less than 30 % from 0.15 to 15 GHz. The run settles for 80 ns without noise and then measures
 about 200 periods with it, and the period spread of its quiet part (16 to 66 fs) is subtracted in
 quadrature. This estimate gives 331 fs at tt, 160 fs at ss_cold, 329 fs at ss_hot and 490 fs at ff_hot
-(the clean-clone CI run of commit 256cc6e). So the ring's own device noise exceeds the 300 fs goal at tt, ss_hot
+(the clean-clone CI run of commit 36df366). So the ring's own device noise exceeds the 300 fs goal at tt, ss_hot
 and ff_hot even without the regulator, at tt and ss_hot by less than the 5 % statistical spread of 200
 periods. The bench reports the larger of its two estimates as rms_fs.
 
@@ -383,8 +383,9 @@ with a 5 % derate and passes its reset test in Icarus.
      - reference cycles
      - model
 
-The pump figures are from ``signoff sim`` of commit 2c74350 (``doc/pll_analog.rst``), and the locks are
-from the logic bench of the clean-clone CI run of commit 256cc6e, where lock is 50 reference cycles in a row
+The pump figures are from the clean-clone CI run of commit 36df366, but for the mismatch, which is from
+thirty samples of the pump bench on commit 2c74350 (``doc/pll_analog.rst``), and the locks are from the
+logic bench of the same CI run, where lock is 50 reference cycles in a row
 with the right count of VCO edges and a phase error under 50 ps. PLL_TRANSISTORS_SHORT
 
 .. image:: pushing.png
@@ -405,7 +406,7 @@ Model
 configuration), and place the model as a device with an ``N`` prefix and a ``.model`` line of type
 ``tulip_vco``. The model bench writes the line for its corner into ``tulip_vco.model`` in its run folder, and
 ``make model-params`` keeps the line of each corner in ``model/params/CORNER.model``, which names the
-commit it was fitted on. The table is from the clean-clone CI run of commit 256cc6e.
+commit it was fitted on. The table is from the clean-clone CI run of commit 36df366.
 The model integrates phase with ddt and follows vctrl through the regulator's pole, the ring's
 frequency-against-supply curve, and pushing from vdd33 at DC and at 50 MHz, all fitted to block simulations
 at the same corner (``doc/model.rst``). It draws no supply current and leaves out noise and the start-up.

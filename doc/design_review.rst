@@ -408,13 +408,13 @@ those corners are indicative.
      - Fixed. The pump runs at about 20 uA and the filter is 2.0 kOhm, 90 pF and 3 pF, sized on a grid
        for the worst case over the pump's current at the corners, 5.2 and 7.6 GHz/V and N 10 and 20.
      - ``pump`` prints the margin from the simulated filter at each corner (row pump_loop_margin, 45
-       degrees at least): 47.0 to 52.5 degrees in the clean-clone CI run of commit 256cc6e.
+       degrees at least): 47.1 to 52.6 degrees in the clean-clone CI run of commit 36df366.
    * - P3
      - The closed-loop bench's lock limits (350 cycles from reset, 150 after a change) had no margin:
        the reviewer's model locked 5 to 10 in 148 cycles and from cold at ss in 401.
      - risks
      - Fixed. The limits are 650 and 300 cycles for the slower filter, and the bench prints each lock's
-       count against them. The clean-clone CI run of commit 256cc6e locked from cold in 419 to 497
+       count against them. The clean-clone CI run of commit 36df366 locked from cold in 419 to 497
        cycles and after a change in 65 to 149.
      - ``logic``.
    * - P4

@@ -244,7 +244,7 @@ the down flop, to the reference edge at its pin. The planted fault ``tests/fault
 types the start state of ratio 10 as the one of ratio 9. The loop then settles at 1.8 GHz for the 2.0 GHz
 channel.
 
-The clean-clone CI run of commit 256cc6e found no failure, in 148 s by the bench's own clock. The planted fault gave
+The clean-clone CI run of commit 36df366 found no failure, in 148 s by the bench's own clock. The planted fault gave
 650 failures in the same run. Each lock there:
 
 .. list-table::

@@ -92,13 +92,13 @@ the row pump_follower_margin holds it to 45 degrees.
 
 Figures
 -------
-``signoff sim signoff/tulip_ring.toml pump --corner tt,ss_cold,ss_hot,ff_hot`` on commit 2c74350, after
-the mirrors were enlarged. Before that, the clean-clone CI run of commit 256cc6e gave currents within
-0.2 uA of these, pulse charges within 0.2 fC, and an enable charge of 1.8 to 2.7 fC. Currents are into ``out``, held by a source through the filter. Both inputs are
-driven through 1 kOhm with 30 ps edges. A pulse is 150 ps wide at half height, and its charge is integrated
-over 5 ns. The ideal charge is the current at that ``out`` times 150 ps (about 3.2 fC at tt). Supply power
-is taken from a transient with both inputs low and ``out`` at 0.85 V. The loop figures are over 5.2 and
-7.6 GHz/V and N = 10 and 20.
+The pump bench of the clean-clone CI run of commit 36df366, after the mirrors were enlarged. Before that, the
+clean-clone CI run of commit 256cc6e gave currents within 0.2 uA of these, pulse charges within 0.2 fC, and an
+enable charge of 1.8 to 2.7 fC. Currents are into ``out``, held by a source through the filter. Both inputs
+are driven through 1 kOhm with 30 ps edges. A pulse is 150 ps wide at half height, and its charge is
+integrated over 5 ns. The ideal charge is the current at that ``out`` times 150 ps (about 3.2 fC at tt).
+Supply power is taken from a transient with both inputs low and ``out`` at 0.85 V. The loop figures are over
+5.2 and 7.6 GHz/V and N = 10 and 20.
 
 ====================================  ========  ========  ========  ========
 figure                                tt        ss_cold   ss_hot    ff_hot

@@ -40,7 +40,7 @@ bandwidth of 1.6 to 5.5 MHz.
 
 ## Results
 
-Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit 256cc6e (2026-12-26,
+Figures from the whole `signoff run` that `.ci/run` made on a clean clone of commit 36df366 (2026-12-26,
 with an empty HOME and `env -i`), with the drawn core extracted inside the whole VCO. The other blocks are
 schematics, and every row that the specification sets on the schematic is judged on them. The core's own
 configuration (`signoff/tulip_core.toml`) ended SIGNOFF PASS with zero DRC errors, an LVS match and
@@ -81,17 +81,17 @@ rows supply_spur and period_jitter were not met, and they gate nothing. What is 
 | flow_setup_slack (ns) | at least 0, slow and fast | 0.106 |  |  |  | met |
 | flow_hold_slack (ns) | at least 0, slow and fast | 0.097 |  |  |  | met |
 | pump_mismatch (%, own row) | at most 5 | 0.36 | 0.24 | 0.47 | 0.79 | met |
-| pump_mismatch_samples (%, own row) | at most 5 | 3.89 (worst of 30; mean + 3 sigma 4.74) | | | | met |
+| pump_mismatch_samples (%, own row) | at most 5 | 3.13 (worst of 6) |  |  |  | met |
 | pump_leakage (nA, own row) | at most 1 | 0.023 | 0.023 | 0.023 | 0.023 | met |
 | pump_loop_margin (deg, own row) | at least 45 | 49.8 | 52.6 | 52.3 | 47.1 | met |
-| pump_follower_margin (deg, own row; no overshoot at any corner) | at least 45 | 75.7 | 75.2 | 74.7 | 75.5 | met |
+| pump_follower_margin (deg, own row; no overshoot at any corner) | at least 45 | 75.5 | 75.2 | 74.7 | 75.7 | met |
 
 The period jitter figure is the larger of two estimates, given in brackets as .noise / transient. The
-transient one carries only the ring's own device noise (see the datasheet). The pump rows are from
-`signoff sim` of commit 2c74350 (pump_follower_margin of commit af2940b), whose pump has its mirrors at
-four times the area of the CI run's (for matching, see `doc/pll_analog.rst`), at the four corners and on
-thirty samples at tt. Its first six samples are the ones that CI runs. Four of the thirty runs printed
-their mismatch and then lost the operating point of a pulse run, which is open.
+transient one carries only the ring's own device noise (see the datasheet). The run of commit 256cc6e,
+before the pump's mirrors were enlarged for matching, gave the same figures but for the pump's. Thirty
+samples of the pump bench at tt (commit 2c74350) gave a mismatch of 1.51 % mean and 1.08 % sigma, so
+4.74 % at mean plus three sigma against the row's 5 % (`doc/pll_analog.rst`). Four of those thirty runs
+printed their mismatch and then lost the operating point of a pulse run, which is open.
 
 Static pushing is small because the amplifier's rail sensitivity nearly cancels: vring moved −0.30 mV per
 volt of vdd33 at tt. The runs take reltol = 4e-4 since commit e84f468, where they took 1e-4, which cut the
@@ -163,7 +163,7 @@ packages of `requirements.txt`, the netlists from the schematics and the core's 
 `make tune` gives the tuning curve of the whole VCO at the typical corner alone, with every step of its
 two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock frequency, duty cycle, power).
 `.ci/run` does what CI does: the tests, the main job and the list of open items. On a clean clone of
-commit 256cc6e it took 27.0 minutes on 8 cores and 178.5 CPU-minutes. CI allows 120 minutes, and we keep
+commit 36df366 it took 28.0 minutes on 8 cores and 184.9 CPU-minutes. CI allows 120 minutes, and we keep
 the whole run under 200 CPU-minutes so that a 2-core machine also finishes in time.
 `make model-params` fits the model at the four corners and writes `model/params/`, which the logic bench
 reads, and is run again whenever a block of the VCO changes. `make pll` runs the PLL with every block as
@@ -261,37 +261,38 @@ circuit, and a run whose operating point falls back to a transient one fails.
 
 ## Bench run times
 
-Time of each bench job in the clean-clone `.ci/run` of commit 256cc6e, from the first to the last file
+Time of each bench job in the clean-clone `.ci/run` of commit 36df366, from the first to the last file
 that the job wrote, in minutes. Every job is one Python process that runs one ngspice at a time, except
 step and model, which run some of their simulations side by side. The machine ran eight or more jobs
-throughout, and one more ngspice run of ours beside them.
+throughout, and for its first half one more ngspice run of ours beside them (`make pll`).
 
 | bench | tt | ss_cold | ss_hot | ff_hot | mismatch samples |
 |---|---|---|---|---|---|
-| tune | 4.53 | 4.36 | 3.71 | 4.42 | 20.8 (6 at tt) |
-| push | 4.65 | 3.60 | 3.47 | 3.94 | 21.4 (6 at tt) |
-| start | 6.22 | 5.85 | 5.83 | 6.81 | |
-| states | 6.28 | | | | |
-| step | | 2.67 | | 2.92 | |
-| clamp | 1.94 | 1.80 | 1.76 | 2.30 | 27.7 (6 at tt, 6 at ff_hot) |
-| model | 3.07 | 2.73 | 2.67 | 3.26 | |
-| jitter | 4.89 | 4.60 | 4.54 | 4.92 | |
-| loop | 0.73 | 0.67 | 0.71 | 0.69 | |
-| bias | 0.67 | 0.67 | 0.66 | 0.66 | |
-| pump | 0.85 | 0.97 | 0.87 | 0.78 | |
-| rail | 0.05 | 0.05 | 0.05 | 0.04 | |
-| leak | | | | 0.09 | |
+| tune | 4.40 | 4.18 | 3.75 | 4.25 | 21.5 (6 at tt) |
+| push | 4.58 | 3.44 | 3.40 | 4.03 | 22.6 (6 at tt) |
+| start | 6.23 | 5.76 | 5.76 | 6.62 | |
+| states | 6.26 | | | | |
+| step | | 2.59 | | 3.14 | |
+| clamp | 1.99 | 1.82 | 1.84 | 2.14 | 27.5 (6 at tt, 6 at ff_hot) |
+| model | 2.75 | 2.97 | 2.80 | 3.23 | |
+| jitter | 4.76 | 4.52 | 4.55 | 4.86 | |
+| loop | 0.74 | 0.70 | 0.69 | 0.66 | |
+| bias | 0.60 | 0.61 | 0.64 | 0.66 | |
+| pump | 1.22 | 1.32 | 1.23 | 1.17 | 6.5 (6 at tt) |
+| rail | 0.04 | 0.04 | 0.04 | 0.04 | |
+| leak | | | | 0.08 | |
 | logic (once) | 2.47 | | | | |
-| flow (once) | 1.33 | | | | |
+| flow (once) | 1.38 | | | | |
 | reset (once) | 0.00 | | | | |
-| core (drawn core alone) | 2.57 | 2.48 | 2.30 | 2.37 | |
+| core (drawn core alone) | 2.47 | 2.39 | 2.31 | 2.44 | |
 
-The whole `.ci/run` took 27.0 minutes on 8 cores and 178.5 CPU-minutes (10,581 s of user and 132 s of
+The whole `.ci/run` took 28.0 minutes on 8 cores and 184.9 CPU-minutes (10,956 s of user and 138 s of
 system time, from `/usr/bin/time` around it), against 29.9 minutes for commit bd0e4ad and 209 CPU-minutes
-for commit bf1b1cd. CI may get a 2-core machine, where 178.5 CPU-minutes take about 90 minutes of its 120.
-The four planted faults of the VCO's configuration took 138 s, most of it the logic bench again. By their
-job times the pump bench, the logic bench with its fault and the jitter transient added about 15
-CPU-minutes, so reltol = 4e-4 (see Results) took about 45 off. What else keeps the time down:
+for commit bf1b1cd. CI may get a 2-core machine, where 184.9 CPU-minutes take about 93 minutes of its 120.
+The four planted faults of the VCO's configuration took 153 s, most of it the logic bench again. By their
+job times the pump bench with its samples, the logic bench with its fault and the jitter transient added
+about 22 CPU-minutes, so reltol = 4e-4 (see Results) took about 45 off. The run of commit 256cc6e,
+without the pump's samples, took 27.0 minutes and 178.5 CPU-minutes. What else keeps the time down:
 
 - The whole-VCO benches simulate the core with its merged fingers (see Layout), which took about a
   quarter off every run.
