@@ -108,9 +108,10 @@ rest: venv netlists merged
 prescaler: venv netlists
 	$(PYTHON) benches/extra/prescaler.py
 
-# the PLL with the VCO, prescaler and pump as transistors, from a cold start at tt
+# the PLL with the VCO, prescaler and pump as transistors, enabled from the VCO stopped at tt; make pll REUSE=1
+# reads a finished run again
 pll: venv netlists merged
-	$(PYTHON) benches/extra/pll.py
+	$(PYTHON) benches/extra/pll.py $(if $(REUSE),--reuse)
 
 toggle:
 	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} sta -no_splash -exit benches/extra/toggle/toggle.tcl

@@ -134,6 +134,16 @@ def test_lock_too_late_and_phase_too_large_fail():
     assert wide.lock_cycle is None
 
 
+def test_a_static_offset_locks_only_when_it_is_taken_out():
+    reference, feedback, clock, time, vctrl = locked_run(offset=60 * PS)
+    assert pll.judge(segment(), reference, feedback, clock, time, vctrl, REFERENCE, 10, 20 * PS, 50,
+                     (0.4, 1.3)).lock_cycle is None
+    steady = pll.judge(segment(), reference, feedback, clock, time, vctrl, REFERENCE, 10, 20 * PS, 50, (0.4, 1.3),
+                       offset=60 * PS)
+    assert steady.errors == [] and steady.lock_cycle == 80
+    assert steady.worst_phase == pytest.approx(0.0, abs=1e-15)
+
+
 def test_wrong_edge_count_and_vctrl_after_lock_fail():
     reference, feedback, clock, time, vctrl = locked_run()
     # one extra VCO edge in cycle 150

@@ -100,11 +100,12 @@ def phase_errors(reference, feedback, period):
 
 
 def judge(segment, reference, feedback, clock_rises, time, vctrl, period, expected, phase_limit, run_cycles,
-          vctrl_limits):
+          vctrl_limits, offset=0.0):
     """Lock of one segment: the first of `run_cycles` consecutive reference cycles, each with `expected`
     VCO edges and |phase error| under phase_limit, must begin within segment.lock_within cycles of the
     segment's start. From there on every cycle keeps `expected` edges and a feedback edge, and vctrl stays
-    within vctrl_limits."""
+    within vctrl_limits. With an offset, the phase error is taken from it, so that a loop that settles with a
+    static phase offset can be judged on how steady its phase is."""
     reference = rising("reference", reference)
     inside = reference[(reference >= segment.start) & (reference <= segment.stop)]
     if inside.size < run_cycles + 1:
@@ -114,7 +115,7 @@ def judge(segment, reference, feedback, clock_rises, time, vctrl, period, expect
     # sits a few ps either side of the reference edge is counted once
     counts = count_between(clock_rises, inside - period / (2 * expected))
     phases = phase_errors(inside, feedback, period)[:-1]
-    good = (counts == expected) & (np.abs(np.nan_to_num(phases, nan=np.inf)) < phase_limit)
+    good = (counts == expected) & (np.abs(np.nan_to_num(phases - offset, nan=np.inf)) < phase_limit)
     result = Lock(cycles=good.size, peak_hz=float(np.max(counts)) / period)
 
     runs = np.convolve(good.astype(int), np.ones(run_cycles, dtype=int), mode="valid")
@@ -138,5 +139,5 @@ def judge(segment, reference, feedback, clock_rises, time, vctrl, period, expect
     result.vctrl_range = (low, high)
     if low < vctrl_limits[0] or high > vctrl_limits[1]:
         result.errors.append(f"{segment.name}: vctrl spans {low:.3f} to {high:.3f} V after lock")
-    result.worst_phase = float(np.nanmax(np.abs(phases[result.lock_cycle:])))
+    result.worst_phase = float(np.nanmax(np.abs(phases[result.lock_cycle:] - offset)))
     return result
