@@ -383,10 +383,13 @@ with a 5 % derate and passes its reset test in Icarus.
      - reference cycles
      - model
 
-The pump figures are from the clean-clone CI run of commit 36df366, but for the mismatch, which is from
-thirty samples of the pump bench on commit 2c74350 (``doc/pll_analog.rst``), and the locks are from the
-logic bench of the same CI run, where lock is 50 reference cycles in a row
-with the right count of VCO edges and a phase error under 50 ps. PLL_TRANSISTORS_SHORT
+The pump figures are from the clean-clone CI run of commit 36df366, but for the mismatch, which is from thirty
+samples of the pump bench on commit 2c74350 (``doc/pll_analog.rst``), and the locks are from the logic bench
+of the same CI run, where lock is 50 reference cycles in a row with the right count of VCO edges and a phase
+error under 50 ps. With every block as transistors (``make pll``, ``doc/runs.rst``), the loop started from the
+VCO disabled and the filter at 0.80 V held 14 VCO edges a reference cycle from about the 20th cycle, settled
+to a steady phase after 64, and ran at 1.400015 GHz over its last 50 cycles, but with a static phase offset of
++59 ps, which is the dead zone of the detector's immediate clear with the pump's slow latch.
 
 .. image:: pushing.png
 

@@ -478,4 +478,25 @@ at mean plus three sigma with the first mirrors (commit 1104e7b), and 4.7 % with
 
 PLL with every block as transistors
 -----------------------------------
-PLL_TRANSISTORS
+``make pll`` closes the PLL with the whole VCO as transistors (the drawn core extracted, the other blocks as
+schematics), the transistor prescaler, the charge pump and the loop filter, and the logic from its RTL in
+d_cosim, at tt. The VCO starts disabled, with vring empty, and the filter charged to 0.80 V, below the
+channel's 0.84 V. en rises at 2 ns and reset is released at 5 ns, with ratio 7 (1.4 GHz). A start from a
+discharged filter would slew for some 5 us, about three hours of this run, so the filter starts charged. The
+run is 2.5 us (250 reference cycles) and took 3165 s on commit 2c74350. ``make pll REUSE=1`` on commit
+9fcacc3 read its waveform again with the steady-phase lock below.
+
+- The VCO's first edge came at 37 ns. From about the 20th reference cycle every cycle held 14 VCO edges.
+- The phase settled within 20 ps of its final offset after 64 reference cycles (0.65 us from reset) and
+  stayed there to the end, 18.4 ps at most from it.
+- Over the last 50 reference cycles the clock ran at 1.400015 GHz (+10.6 ppm of 1.4 GHz), vctrl at
+  0.8367 V, and the phase error was +59.2 ps mean and 62.3 ps at most.
+- The period jitter seen over those cycles was 558 fs rms and 1.36 ps peak to peak. The devices are silent in
+  transient, so this is what the loop, its ripple and the pump's switching add, not device noise.
+
+The loop did not lock within the logic bench's window of 50 ps on the phase error itself. Its phase rests
+57 to 69 ps late and drifts slowly inside that band (69 ps at 1 us, 57 ps at 2.4 us), which is a dead zone:
+the detector's clear is immediate (finding L2), so near lock one output gives a pulse as wide as the phase
+error, and the pump's latch does not flip within a pulse that short. The model's loop with a current source
+rests within 25 ps. The make target fails on a missing steady lock or on a wrong edge count, slip or vctrl
+after lock, and prints the absolute window's result beside it.
