@@ -19,9 +19,9 @@ CURVE_STOP = 56e-9
 CURVE_WINDOW = 10e-9
 # above the band the levels cost the most, so there only every other one from the top is simulated
 CURVE_SPARSE = 2.0e9
-# levels whose vring lies this far below the model's ring_stop only show that the ring is stopped, so their
-# runs are shorter
-CURVE_STOPPED = (0.02, 30e-9)
+# levels that the blocks put below this, or stopped, run longer and are read over a longer window, which
+# holds eight cycles at 0.2 GHz, since 10 ns windows read a clock under about 0.3 GHz as stopped
+CURVE_BOTTOM = (0.5e9, 100e-9, 40e-9)
 
 # the ring alone, its supply walked down from the top in steps, then in a slow ramp where the ring slows
 # down, since a window of a few ns holds too few of its cycles there
@@ -134,15 +134,15 @@ cload clk 0 100f
     return points, ramp, float(supplies[-1])
 
 
-def whole_level(corner, control, stop):
+def whole_level(corner, control, stop, window):
     """The whole VCO from its own operating point at one control level: ring and clock over the last
-    CURVE_WINDOW, settled because the regulator starts from its operating point."""
+    `window`, settled because the regulator starts from its operating point."""
     name = f"curve_{round(control * 1000):04d}"
     body = (vco.kick() if control != vco.START else "") + vco.fixture(corner, f"{control:.4f}") + \
         save(name, ["v(xvco.xcore.vm)", "v(clk)", "v(xvco.vring)"], stop)
     spice.run(corner, name, body, f"whole VCO at vctrl {control:.3f} V", seeds=vco.seeds(corner, control))
     data = waveform.read_wrdata(corner.folder / f"{name}.txt")
-    start, end = stop - CURVE_WINDOW, stop
+    start, end = stop - window, stop
     vring = waveform.time_average(data["time"], data["v(xvco.vring)"], start, min(end, data["time"][-1]))
     ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
     clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end, full_swing=corner.vdd)
@@ -347,8 +347,9 @@ def main():
     curve_jobs = {}
     for level, static, kept in zip(LEVELS, statics, simulated):
         if kept:
-            stop = CURVE_STOPPED[1] if static < ring_stop - CURVE_STOPPED[0] else CURVE_STOP
-            curve_jobs[level] = pool.submit(whole_level, corner, level, stop)
+            bottom = ring_frequency(ring, ring_stop, static) < CURVE_BOTTOM[0]
+            stop, window = CURVE_BOTTOM[1:] if bottom else (CURVE_STOP, CURVE_WINDOW)
+            curve_jobs[level] = pool.submit(whole_level, corner, level, stop, window)
     tone, step = tone_job.result(), step_job.result()
     tau, vring_running, step_final = regulator_step(step)
     print(f"regulator step: vring {vring_running:.4f} to {step_final:.4f} V for {1e3 * STEP:.0f} mV of vctrl "
