@@ -22,16 +22,22 @@ CURVE_SPARSE = 2.0e9
 # levels that the blocks put below this, or stopped, run longer and are read over a longer window, which
 # holds eight cycles at 0.2 GHz, since 10 ns windows read a clock under about 0.3 GHz as stopped
 CURVE_BOTTOM = (0.5e9, 100e-9, 40e-9)
+# At the bottom of the control range the ring relaxes at a few MHz, too slowly for any affordable window. A
+# level read with too few cycles counts as stopped only where the ring node moves by less than this share
+# of vring over the window; otherwise it is running, unread.
+AT_REST = 0.01
 
-# the ring alone, its supply walked down from the top in steps, then in a slow ramp where the ring slows
-# down, since a window of a few ns holds too few of its cycles there
+# the ring alone, its supply walked down from the top in steps, then in a ramp of 2.5 mV/ns to below where
+# it stops at every corner, since a window of a few ns holds too few of its cycles there
 RING_LEVELS = [round(1.3 - 0.05 * index, 3) for index in range(11)]
 RING_FIRST = 15e-9
 RING_HOLD = 12e-9
 RING_WINDOW = 8e-9
-RING_RAMP = (0.5, 120e-9)
+RING_RAMP = (0.2, 240e-9)
 RING_BIN = 0.01
-# the model's ring stops below this frequency, under what a 10 ns window of the reference can show
+# the ring's last cycle must come this far above the end of the ramp
+RING_MARGIN = 0.05
+# the model's ring stops where the ramp falls through this frequency
 RING_FLOOR = 0.25e9
 
 REGULATOR_SWEEP = (0.4, 1.3, 0.01)
@@ -122,10 +128,13 @@ cload clk 0 100f
 
     # the ramp: cycle frequencies against the supply averaged over each cycle, in RING_BIN bins
     t = data["time"]
-    rises = waveform.crossings(t, data["v(xcore.vm)"], RING_RAMP[0] / 2, "rise")
+    rises = waveform.crossings(t, data["v(xcore.vm)"] - data["v(vring)"] / 2, 0.0, "rise")
     rises = rises[rises >= ramp_start]
     if rises.size < 3:
         raise waveform.WaveformError(f"the ring makes {rises.size} cycles on the supply ramp")
+    last = float(np.interp(rises[-1], t, data["v(vring)"]))
+    if last < RING_RAMP[0] + RING_MARGIN:
+        raise waveform.WaveformError(f"the ring alone still runs at {last:.3f} V, near the end of its ramp")
     grid = np.linspace(rises[0], rises[-1], 100001)
     trace = np.interp(grid, t, data["v(vring)"])
     cumulative = np.concatenate([[0.0], np.cumsum((trace[1:] + trace[:-1]) / 2 * np.diff(grid))])
@@ -146,7 +155,9 @@ def whole_level(corner, control, stop, window):
     vring = waveform.time_average(data["time"], data["v(xvco.vring)"], start, min(end, data["time"][-1]))
     ring = waveform.measure_tone(data["time"], data["v(xvco.xcore.vm)"], vring / 2, start, end, full_swing=vring)
     clock = waveform.measure_tone(data["time"], data["v(clk)"], corner.vdd / 2, start, end, full_swing=corner.vdd)
-    return dict(vctrl=control, vring=vring, ring=ring, clock=clock, window=(start, end))
+    inside = data["time"] >= start
+    moving = float(np.ptp(data["v(xvco.xcore.vm)"][inside]))
+    return dict(vctrl=control, vring=vring, ring=ring, clock=clock, window=(start, end), moving=moving)
 
 
 def twin_run(corner, control, name):
@@ -310,10 +321,10 @@ def main():
             raise waveform.WaveformError("the ring alone is below its floor frequency on the whole ramp")
         ring_stop = float(np.interp(RING_FLOOR, ramp_freq[index:index + 2], ramp_vring[index:index + 2]))
     else:
-        ring_stop = max(last_cycle, float(ramp_vring[0]))
-        print(f"the ring alone stays above {RING_FLOOR / 1e9:.2f} GHz to its last cycle on the ramp, so the model "
-              f"stops at {ring_stop:.4f} V")
-    kept = ramp_freq >= RING_FLOOR
+        # the ring stops from above the floor, and the ramp goes on below its last cycle
+        ring_stop = last_cycle
+        print(f"the ring alone stops from above {RING_FLOOR / 1e9:.2f} GHz, at its last cycle")
+    kept = ramp_vring > ring_stop
     fit_vring = [vring for vring, _ in ring_points] + list(ramp_vring[kept])
     fit_freq = [tone.freq_hz for _, tone in ring_points] + list(ramp_freq[kept])
     ring, ring_error = fit.ring_curve(fit_vring, fit_freq, RING_CENTER, RING_DEGREE)
@@ -383,7 +394,7 @@ def main():
     model_tones = curve_job.result()
 
     print("curve: vctrl_v window_ns vring_v model_vring_v ring_ghz clk_ghz model_ghz error_pct")
-    errors, disagree = [], []
+    errors, disagree, unread = [], [], []
     for level, model in zip(LEVELS, model_tones):
         if level not in reference:
             print(f"  {level:.3f} not simulated, above {CURVE_SPARSE / 1e9:.1f} GHz between simulated levels; "
@@ -393,6 +404,12 @@ def main():
         vring = float(model_vring(regulator, ring, ring_stop, load, point["vctrl"]))
         ring_tone = point["ring"]
         level = f"  {point['vctrl']:.3f} {1e9 * point['window'][0]:.0f}-{1e9 * point['window'][1]:.0f}"
+        if ring_tone.status != "running" and point["moving"] > AT_REST * point["vring"]:
+            # running but unread: the model cannot be compared there, so the level counts as a full miss
+            print(f"{level} {point['vring']:.4f} {vring:.4f} unread - {model.freq_hz / 1e9:.4f} 100 (the ring "
+                  f"node moves {1e3 * point['moving']:.0f} mV but makes {ring_tone.cycles} cycles in the window)")
+            unread.append(point["vctrl"])
+            continue
         if ring_tone.status != "running":
             print(f"{level} {point['vring']:.4f} {vring:.4f} stopped - "
                   f"{model.freq_hz / 1e9:.4f}" + ("" if model.status == "running" else " stopped"))
@@ -408,13 +425,18 @@ def main():
         raise waveform.WaveformError("the whole VCO does not run at any control level")
     if disagree:
         print(f"the model runs where the transistors stop, at vctrl {', '.join(f'{v:.2f}' for v in disagree)} V")
-    oscillating = [point["vctrl"] for point in reference.values() if point["ring"].status == "running"]
+    read = max(abs(error) for error in errors)
+    if unread:
+        print(f"the transistors run too slowly for the window at vctrl {', '.join(f'{v:.2f}' for v in unread)} V; "
+              f"over the {len(errors)} levels read running the largest error is {read:.3f} %")
+        errors.append(100.0)
+    oscillating = [point["vctrl"] for point in reference.values() if point["ring"].status == "running"] + unread
 
     predicted = 20 * math.log10(abs(pushing) * TONE_AMPLITUDE / TONE_FREQ / 2)
     print(f"model pushing at {TONE_FREQ / 1e6:.0f} MHz: {abs(model_pushing) / 1e6:.3f} MHz/V at "
           f"{math.degrees(math.atan2(model_pushing.imag, model_pushing.real)):+.1f} deg (transistors "
           f"{abs(pushing) / 1e6:.3f} MHz/V), narrow-band FM estimate {predicted:.2f} dBc")
-    print(f"err_pct taken over the {len(errors)} running levels of vctrl {min(oscillating):.2f} to "
+    print(f"err_pct taken over the {len(oscillating)} running levels of vctrl {min(oscillating):.2f} to "
           f"{max(oscillating):.2f} V (0.1 V apart up to {CURVE_SPARSE / 1e9:.0f} GHz, 0.2 V above), model against "
           f"the whole VCO with the extracted core")
     print(f"spur_dbc taken from the model's clock at {peak / 1e9:.4f} GHz (vctrl {spur_control:.4f} V), "
