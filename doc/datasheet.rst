@@ -280,10 +280,10 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
      - fs
      - schematic
    * - Model error
-     - largest over the oscillating curve
-     - 0.43
-     - 0.69
-     - 0.94
+     - largest over the levels at which both run (the VCO runs on below the model's floor, see Model)
+     - 0.70
+     - 0.70
+     - 1.59
      - %
      - model against extracted core
 
@@ -409,7 +409,8 @@ Model
 configuration), and place the model as a device with an ``N`` prefix and a ``.model`` line of type
 ``tulip_vco``. The model bench writes the line for its corner into ``tulip_vco.model`` in its run folder, and
 ``make model-params`` keeps the line of each corner in ``model/params/CORNER.model``, which names the
-commit it was fitted on. The table is from the clean-clone CI run of commit 36df366.
+commit it was fitted on. The table is from the clean-clone CI run of commit 36df366, except the model error,
+which is from ``make model-params`` on commit 707de8b.
 The model integrates phase with ddt and follows vctrl through the regulator's pole, the ring's
 frequency-against-supply curve, and pushing from vdd33 at DC and at 50 MHz, all fitted to block simulations
 at the same corner (``doc/model.rst``). It draws no supply current and leaves out noise and the start-up.
@@ -418,12 +419,12 @@ at the same corner (``doc/model.rst``). It draws no supply current and leaves ou
    :header-rows: 1
 
    * - Corner
-     - Model error (%)
+     - Model error where both run (%)
      - Spur (dBc)
      - Pushing at 50 MHz (MHz/V)
      - Regulator time constant (ns)
    * - tt
-     - 0.69
+     - 0.70
      - −37.30
      - 67.9 at +22 deg
      - 4.83
@@ -438,13 +439,16 @@ at the same corner (``doc/model.rst``). It draws no supply current and leaves ou
      - 59.2 at −10 deg
      - 5.32
    * - ff_hot
-     - 0.43
+     - 1.59
      - −37.26
      - 68.3 at +27 deg
      - 4.23
 
 The model's error is against the whole VCO's tuning curve with the extracted core, over the levels at
-which it oscillates, and the specification allows 3 %. The spur misses the stretch goal of −40 dBc,
+which both the model and the transistors run, and the specification allows 3 %. At the bottom of the
+control range the VCO does not stop. Its ring relaxes, and its frequency falls from about 0.3 GHz to a few
+MHz (0.093 GHz at tt with vctrl 0.6 V), where the model has no clock. The specification's 3 % is
+therefore missed at every corner (``signoff/pending``). The spur misses the stretch goal of −40 dBc,
 because the regulator passes about 60 to 70 MHz/V of pushing at 50 MHz where its static pushing is only
 2 to 4 MHz/V. The path that carries it has not been traced yet.
 

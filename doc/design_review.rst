@@ -311,6 +311,11 @@ gave the findings below. Each is covered now by the bench, test or run in the la
      - The broken top is built from ``spice/tulip_vco.spice`` itself, with the pin to break named by
        instance and pin.
      - ``loop``, which gave the same 72.1 degrees at tt as its copy did on the first circuit.
+   * - F12
+     - At ff_hot the model stopped at vctrl 0.5 V, where the VCO ran at 0.28 GHz.
+     - blocks
+     - Longer bottom windows, and a ring ramp past its stop. The VCO's slower tail stays unmodelled.
+     - ``model``; listed in ``signoff/pending``.
 
 Review of the PLL logic
 -----------------------

@@ -60,7 +60,7 @@ Parameters
 ----------
 
 Every parameter below is written by the model bench into ``tulip_vco.model`` in its run folder. The values
-are those of the typical corner, from the run of commit b05c023 in the results below.
+are those of the typical corner, from the run of commit 707de8b in the results below.
 
 .. list-table::
    :header-rows: 1
@@ -72,11 +72,11 @@ are those of the typical corner, from the run of commit b05c023 in the results b
    * - reg_offset, reg_slope, reg_curve
      - a0 (V), a1, a2 (1/V) about reg_center = 0.85 V
      - regulator's operating points
-     - -10.82 mV, -0.0012, 0.0122
+     - -10.83 mV, -0.0009, 0.0132
    * - reg_clamp, reg_knee
      - clamp level and width of its knee (V)
      - regulator's operating points
-     - 1.2137, 0.0632
+     - 1.2135, 0.0632
    * - reg_load
      - g, lift of vring with the ring running (V/Hz)
      - twin run without the tone
@@ -84,13 +84,13 @@ are those of the typical corner, from the run of commit b05c023 in the results b
    * - reg_tau
      - regulator pole (s)
      - 10 mV vctrl step
-     - 4.84 ns
+     - 4.83 ns
    * - ring_f0 to ring_f5
      - c0 to c5 about ring_center = 0.9 V (Hz/V^k)
      - ring alone
-     - 1.898e9, 7.406e9, 4.219e9, -8.226e9, -7.004e9, 2.860e10
+     - 1.897e9, 7.412e9, 4.141e9, -9.424e9, -8.622e9, 3.454e10
    * - ring_stop
-     - supply below which the ring stops (V)
+     - supply below which the model's ring has no clock (V)
      - ring alone
      - 0.622
    * - push_dc
@@ -100,7 +100,7 @@ are those of the typical corner, from the run of commit b05c023 in the results b
    * - push_hf, push_tau
      - p_inf (Hz/V) and the section's pole (s)
      - 20 mV tone at 50 MHz
-     - 71.6 MHz/V, 8.51 ns
+     - 74.5 MHz/V, 7.79 ns
    * - vdd33_nominal
      - vdd33 at which the curves were taken (V)
      - the corner
@@ -119,13 +119,13 @@ nothing. Two simulations run at a time.
    squares (the largest residual is printed). The other two give vring's rail sensitivity.
 2. The ring alone: the core with its followers off, vring and vrep driven through 0.5 and 4 Ohm, and the
    decaps, shaper, buffer and 100 fF load in place. After a kick the supply walks down from 1.3 to 0.8 V
-   in 50 mV steps, measured over 8 ns of each, and then ramps down to 0.5 V over 120 ns. On the ramp every
-   cycle's frequency is paired with the supply averaged over that cycle, in 10 mV bins. A window of a few
-   ns holds too few cycles once the ring slows below about 0.5 GHz, which made an earlier stepped walk read
-   the ring as stopped 20 to 30 mV above where the whole VCO still ran. A fifth-order polynomial is
-   fitted for the least relative error to every point at or above 0.25 GHz, and ring_stop is where the
-   ramp falls through 0.25 GHz. That is below what the reference's 10 ns windows can show, so the model
-   never stops where the reference is seen running.
+   in 50 mV steps, measured over 8 ns of each, and then ramps down to 0.2 V at 2.5 mV/ns. The ring stops
+   on that ramp at every corner, and the bench fails if its last cycle comes within 50 mV of the ramp's
+   end. On the ramp every cycle's frequency (V− crossing vring/2) is paired with the supply averaged over
+   that cycle, in 10 mV bins. ring_stop is where the ramp falls through 0.25 GHz, or the ring's last
+   cycle if it stops from above that. A fifth-order polynomial is fitted for the least relative error to
+   the steps and to every ramp point above ring_stop. Below ring_stop the model has no clock, while the
+   whole VCO runs on (see Results).
 3. The control level for 1.5 GHz comes from these two fits. Static pushing is the rail sensitivity there
    times the polynomial's slope.
 4. Two runs of the whole VCO start from the operating point at that level. One has a 20 mV, 50 MHz tone
@@ -139,8 +139,10 @@ nothing. Two simulations run at a time.
 5. The reference: the whole VCO at vctrl = 0.4 to 1.3 V in 0.1 V steps, each level from its own
    operating point, kicked below the clamp level and measured over 46 to 56 ns. Above 2 GHz (as the
    blocks predict it) the runs cost the most, so only every other level from 1.3 V down is simulated
-   there. Levels whose vring lies more than 20 mV below ring_stop are only checked for a stopped ring,
-   over 20 to 30 ns.
+   there. Levels that the blocks put under 0.5 GHz, or stopped, run for 100 ns and are read over the
+   last 40 ns, which hold eight cycles at 0.2 GHz. A level with fewer than three cycles in its window
+   counts as stopped only if V− moves by less than 1 % of vring there. Otherwise the ring runs too
+   slowly to be read, and the model can't be compared with it.
 6. The model runs the same levels in one staircase (80 ns a level), and once at 1.5 GHz under the same
    tone for 420 ns.
 
@@ -153,8 +155,8 @@ The bench prints every step, and these figures:
      - meaning
    * - err_pct
      - largest error of the model's clock frequency against the transistors' ring frequency, over the
-       levels at which the transistors oscillate; a level where the model stops and the transistors run
-       counts as 100 %
+       levels at which the transistors oscillate; a level where the model stops and the transistors run,
+       or where the transistors run too slowly to be read, counts as 100 %
    * - spur_dbc
      - larger sideband at 50 MHz from the carrier of the model's clock under the tone, from a
        Blackman-Harris spectrum of the last 400 ns, against the carrier
@@ -168,61 +170,86 @@ beside the spectrum's value, and the two agree within 0.1 dB.
 Results
 -------
 
-Each row is one run of ``signoff sim signoff/tulip_ring.toml model --corner CORNER --samples 0`` on commit
-b05c023, with the extracted core. CPU time is that of the whole run (user and system), on a machine shared
-with other runs. The phase of the pushing at 50 MHz is that of the frequency deviation against the tone at
-the vdd33 pin. The row model_agreement was met at every corner, and the stretch row supply_spur was missed
-at every corner. (That commit also held push_dc to 50 MHz/V in a row of its own, which has since given way
-to the rail bench's row.)
+Each row is one run of ``make model-params`` on commit 707de8b, which calls ``signoff sim
+signoff/tulip_ring.toml model --corner CORNER`` with the extracted core. The phase of the pushing at 50 MHz
+is that of the frequency deviation against the tone at the vdd33 pin. Time is the bench's own wall time,
+two simulations at a time. The row model_agreement is missed at every corner, and the stretch row
+supply_spur too.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - err_pct (%)
+     - largest error where both run (%)
+     - ring_stop (V)
+     - levels running, read (V)
+     - levels running, unread (V)
      - spur_dbc (dBc)
      - push_dc (MHz/V)
      - pushing at 50 MHz (MHz/V)
      - reg_tau (ns)
      - reg_load (mV/GHz)
-     - running levels (V)
-     - CPU (s)
+     - time (s)
    * - tt
-     - 0.73
-     - -37.41
+     - 100
+     - 0.70
+     - 0.622
+     - 0.6 to 1.3
+     - 0.4, 0.5
+     - -37.17
      - -1.96
-     - 67.1 at +21 deg
-     - 4.84
+     - 69.0 at +23 deg
+     - 4.83
      - 2.01
-     - 0.7 to 1.3
-     - 246
+     - 142
    * - ss_cold
-     - 0.97
+     - 100
+     - 0.94
+     - 0.728
+     - 0.8 to 1.3
+     - 0.4, 0.6, 0.7
      - -36.91
      - -4.20
-     - 71.0 at +4 deg
-     - 5.72
-     - 1.66
-     - 0.8 to 1.3
-     - 206
+     - 71.1 at +4 deg
+     - 5.71
+     - 1.64
+     - 133
    * - ss_hot
-     - 0.67
+     - 100
+     - 0.71
+     - 0.644
+     - 0.7 to 1.3
+     - 0.4 to 0.6
      - -38.48
      - +3.24
-     - 59.1 at -10 deg
+     - 59.2 at -10 deg
      - 5.32
-     - 2.38
-     - 0.7 to 1.3
-     - 207
+     - 2.42
+     - 141
    * - ff_hot
-     - 0.41
-     - -37.26
+     - 100
+     - 1.59
+     - 0.481
+     - 0.5 to 1.3
+     - 0.4
+     - -37.25
      - +1.61
-     - 68.3 at +27 deg
+     - 68.4 at +27 deg
      - 4.23
      - 2.21
-     - 0.6 to 1.3
-     - 325
+     - 164
+
+Wherever both run, the model is within 1.6 % of the transistors, and it stays within 0.5 % of the ring
+alone over its own fit. What misses is the bottom of the control range, where the whole VCO does not stop.
+Its ring relaxes there (V− charges slowly and then snaps), and the frequency falls smoothly from about
+0.3 GHz to a few MHz. The bench reads 0.093 GHz at tt with vctrl 0.6 V, where the model has no clock.
+Single levels run outside the bench on commit e9956df, 400 ns from the operating point, gave about
+0.026 GHz at tt with 0.5 V, 6 MHz with 0.4 V and 3 MHz at ss_cold with 0.6 V. ss_cold with 0.5 V was
+the one level whose ring was at rest. The model's fifth-order polynomial of vring can't follow a frequency
+that falls thirtyfold over 0.2 V, and lower floors for ring_stop made both the tail and the band worse
+(``doc/design_failures.rst``), so the miss is listed in ``signoff/pending``. In a PLL a clock far below
+its target and no clock at all both leave the phase detector pumping up.
 
 The regulator's slow tail after the ring's start takes some 100 ns to die out. The twin runs of the
 first version of this bench (commits 676e6ec and 63ab593, twin runs to 130 ns) put vring over 46 to
@@ -255,6 +282,7 @@ What the model leaves out
 -------------------------
 
 - Supply currents. The model draws nothing from vdd33 or vdd, and its clock has a 50 % duty cycle.
+- The relaxation tail below ring_stop, where the VCO still runs at 0.3 GHz down to a few MHz.
 - Noise and jitter.
 - The enable and start-up sequence. With en low the target falls to 0 V through the regulator pole and the
   clock stays low, but the bias start and the ring's start from rest are not modelled.

@@ -455,10 +455,12 @@ prescaler, are in the PLL logic document under "Why a transistor prescaler".
 Model parameters
 ----------------
 ``make model-params`` runs the model bench at each corner and writes the fitted ``.model`` line of each into
-``model/params/CORNER.model``, with a first line that names the corner and the commit. The files in the
-repository were made on commit 3e19d47, whose VCO is the one of every later commit so far. The logic bench
-reads ``tt.model``. The run must be repeated when a block of the VCO changes, and it takes about four
-CPU-minutes a corner.
+``model/params/CORNER.model``, with a first line that names the corner and the commit, and keeps each
+corner's run in ``build/model_params/CORNER``. The files in the repository were made on commit 707de8b. The
+logic bench reads ``tt.model``. The run must be repeated when a block of the VCO or the model bench
+changes, and it takes about four CPU-minutes a corner. ``signoff sim`` exits 1 there while model_agreement
+is missed, so the target checks that every corner printed its last figure instead. The figures are in the
+model document's results.
 
 Tuning with the schematic core
 ------------------------------

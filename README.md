@@ -49,6 +49,12 @@ every binding row and every row of our own was met, and the four planted faults 
 rows supply_spur and period_jitter were not met, and they gate nothing. What is still open is listed in
 `signoff/pending`.
 
+The model bench has since read the bottom of the tuning curve over longer windows (commit a443747). The
+whole VCO does not stop there, and the model does not follow it, so model_agreement is missed at every
+corner and stands in `signoff/pending`. Its row below is from `make model-params` on commit 707de8b, with
+the largest error over the levels at which both run in brackets. With that row pending, the VCO's
+configuration ends SIGNOFF OPEN.
+
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | tuning_low (GHz) | at most 1.0 | 0.585 | 0.556 | 0.455 | 0.756 | met |
@@ -72,7 +78,7 @@ rows supply_spur and period_jitter were not met, and they gate nothing. What is 
 | clamp_mismatch (V) | at most 1.32 | 1.276 (worst of 6) |  |  |  | met |
 | clamp_mismatch_ff_hot (V, own row) | at most 1.32 |  |  |  | 1.301 (worst of 6) | met |
 | rail_rejection (mV/V, own row) | at most 7 | 0.29 | 0.57 | 0.44 | 0.25 | met |
-| model_agreement (%) | at most 3 | 0.69 | 0.94 | 0.71 | 0.43 | met |
+| model_agreement (%) | at most 3 | 100 (0.70) | 100 (0.94) | 100 (0.71) | 100 (1.59) | unmet, pending |
 | supply_spur (dBc, stretch) | at most −40 | −37.30 | −36.91 | −38.48 | −37.26 | unmet |
 | period_jitter (fs, stretch estimate: the larger of .noise and transient) | at most 300 | 1066 (1066 / 331) | 409 (409 / 160) | 887 (887 / 329) | 1622 (1622 / 490) | unmet |
 | logic_bench (failures) | 0, tt | 0 |  |  |  | met |
