@@ -119,7 +119,7 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
      - Unit
      - Source
    * - Lowest oscillating frequency
-     - vctrl from 1.3 V down to 0.4 V
+     - vctrl from 1.3 V down to 0.4 V, as read by the tune bench (10 ns windows)
      - 0.455
      - 0.585
      - 0.756
@@ -287,6 +287,11 @@ figure, and "six samples" marks the fixed-seed mismatch samples at tt.
      - %
      - model against extracted core
 
+
+The ring runs on below the slowest clock that the tune bench's windows read, at every corner, so the
+lowest oscillating frequency is where the reading ends, not where the ring stops. The model bench, which
+reads the bottom of the range over 40 ns, sees 0.284 GHz at ff_hot with vctrl 0.5 V and 0.093 GHz at tt
+with 0.6 V, and lower still the ring relaxes at a few MHz (see Model).
 
 The ring's own speed falls by 28 to 31 % from the schematic to the extracted layout (the core bench at
 vring = 1.20 V), which the tuning figures above include. Period jitter is an estimate from .noise, because

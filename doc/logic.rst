@@ -150,11 +150,13 @@ The router left no violations. The block has 89 cells (32 flops) and 2,146 um² 
 on a 115 by 115 um die. The flow and both timing sessions took 62 s of CPU time. The slow corner's
 Liberty is at 125 C, above the specification's 100 C.
 
-From the slow corner's setup slack, the divider keeps count up to a ``prescaled`` period of about
-0.89 ns, which is a VCO at about 2.2 GHz. The VCO reaches 3.3 to 3.4 GHz at the slow corners with vctrl at 1.3 V,
-and the prescaler still halves that, but the synthesised divider would then miscount. Whether the loop can
-pull the VCO above 2.2 GHz while it acquires lock cannot be shown by the closed-loop bench, whose RTL
-has no delays. There the peak in a reference cycle was 2.2 GHz, in the change from ratio 5 to 10.
+From the slow corner's setup slack, the divider keeps count up to a ``prescaled`` period of about 0.89 ns,
+which is a VCO at about 2.2 GHz. The VCO reaches 3.3 to 3.4 GHz at the slow corners with vctrl at 1.3 V.
+At ss_hot the prescaler still halves that. At ss_cold the VCO's clock no longer swings rail to rail at
+that rate, and the prescaler fails to halve it. In both cases the synthesised divider would then miscount.
+Whether the loop can pull the VCO above 2.2 GHz while it acquires lock cannot be shown by the closed-loop
+bench, whose RTL has no delays. There the peak in a reference cycle was 2.2 GHz, in the change from ratio
+5 to 10.
 
 Benches
 -------

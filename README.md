@@ -57,7 +57,7 @@ configuration ends SIGNOFF OPEN.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| tuning_low (GHz) | at most 1.0 | 0.585 | 0.556 | 0.455 | 0.756 | met |
+| tuning_low (GHz, as read by the tune bench's 10 ns windows; the ring runs on below it at every corner) | at most 1.0 | 0.585 | 0.556 | 0.455 | 0.756 | met |
 | tuning_high (GHz) | at least 2.0 | 4.274 | 3.393 | 3.329 | 5.218 | met |
 | gain_ratio | at most 2.5 | 1.261 | 1.178 | 1.186 | 1.235 | met |
 | duty_low (%) | at least 45 | 48.58 | 48.33 | 48.92 | 49.17 | met |
