@@ -52,8 +52,9 @@ rows supply_spur and period_jitter were not met, and they gate nothing. What is 
 The model bench has since read the bottom of the tuning curve over longer windows (commit a443747). The
 whole VCO does not stop there, and the model does not follow it, so model_agreement is missed at every
 corner and stands in `signoff/pending`. Its row below is from `make model-params` on commit 707de8b, with
-the largest error over the levels at which both run in brackets. With that row pending, the VCO's
-configuration ends SIGNOFF OPEN.
+the largest error over the levels at which both run in brackets. The clean-clone `.ci/run` of commit
+dfa72c5 gave the same model figures and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the VCO,
+whose 31 other rows and four planted faults passed as above.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -169,7 +170,7 @@ packages of `requirements.txt`, the netlists from the schematics and the core's 
 `make tune` gives the tuning curve of the whole VCO at the typical corner alone, with every step of its
 two staircases (vctrl, vring, vring − vctrl, vring − vrep, ring and clock frequency, duty cycle, power).
 `.ci/run` does what CI does: the tests, the main job and the list of open items. On a clean clone of
-commit 36df366 it took 28.0 minutes on 8 cores and 184.9 CPU-minutes. CI allows 120 minutes, and we keep
+commit dfa72c5 it took 27.0 minutes on 8 cores and 196.9 CPU-minutes. CI allows 120 minutes, and we keep
 the whole run under 200 CPU-minutes so that a 2-core machine also finishes in time.
 `make model-params` fits the model at the four corners and writes `model/params/`, which the logic bench
 reads, and is run again whenever a block of the VCO changes. `make pll` runs the PLL with every block as
@@ -295,7 +296,11 @@ throughout, and for its first half one more ngspice run of ours beside them (`ma
 The whole `.ci/run` took 28.0 minutes on 8 cores and 184.9 CPU-minutes (10,956 s of user and 138 s of
 system time, from `/usr/bin/time` around it), against 29.9 minutes for commit bd0e4ad and 209 CPU-minutes
 for commit bf1b1cd. CI may get a 2-core machine, where 184.9 CPU-minutes take about 93 minutes of its 120.
-The four planted faults of the VCO's configuration took 153 s, most of it the logic bench again. By their
+The four planted faults of the VCO's configuration took 153 s, most of it the logic bench again. The
+clean-clone run of commit dfa72c5, whose model bench reads the bottom of the curve over 100 ns runs and
+ramps the ring alone to 0.2 V, took 27.0 minutes and 196.9 CPU-minutes (11,672 s of user and 143 s of
+system time, about 99 minutes on a 2-core machine), with the model jobs at 3.43, 3.22, 3.23 and 3.72
+minutes. By their
 job times the pump bench with its samples, the logic bench with its fault and the jitter transient added
 about 22 CPU-minutes, so reltol = 4e-4 (see Results) took about 45 off. The run of commit 256cc6e,
 without the pump's samples, took 27.0 minutes and 178.5 CPU-minutes. What else keeps the time down:
