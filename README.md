@@ -293,17 +293,18 @@ throughout, and for its first half one more ngspice run of ours beside them (`ma
 | reset (once) | 0.00 | | | | |
 | core (drawn core alone) | 2.47 | 2.39 | 2.31 | 2.44 | |
 
+After the run of commit 36df366 in the table, the clean-clone run of commit dfa72c5, whose model bench
+reads the bottom of the curve over 100 ns runs and ramps the ring alone to 0.2 V, took 27.0 minutes and
+196.9 CPU-minutes (11,672 s of user and 143 s of system time, about 99 minutes on a 2-core machine), with
+the model jobs at 3.43, 3.22, 3.23 and 3.72 minutes.
+
 The whole `.ci/run` took 28.0 minutes on 8 cores and 184.9 CPU-minutes (10,956 s of user and 138 s of
 system time, from `/usr/bin/time` around it), against 29.9 minutes for commit bd0e4ad and 209 CPU-minutes
 for commit bf1b1cd. CI may get a 2-core machine, where 184.9 CPU-minutes take about 93 minutes of its 120.
-The four planted faults of the VCO's configuration took 153 s, most of it the logic bench again. The
-clean-clone run of commit dfa72c5, whose model bench reads the bottom of the curve over 100 ns runs and
-ramps the ring alone to 0.2 V, took 27.0 minutes and 196.9 CPU-minutes (11,672 s of user and 143 s of
-system time, about 99 minutes on a 2-core machine), with the model jobs at 3.43, 3.22, 3.23 and 3.72
-minutes. By their job times the pump bench with its samples, the logic bench with its fault and the jitter
-transient added about 22 CPU-minutes, so reltol = 4e-4 (see Results) took about 45 off. The run of commit
-256cc6e, without the pump's samples, took 27.0 minutes and 178.5 CPU-minutes. What else keeps the time
-down:
+The four planted faults of the VCO's configuration took 153 s, most of it the logic bench again. By their
+job times the pump bench with its samples, the logic bench with its fault and the jitter transient added
+about 22 CPU-minutes, so reltol = 4e-4 (see Results) took about 45 off. The run of commit 256cc6e, without
+the pump's samples, took 27.0 minutes and 178.5 CPU-minutes. What else keeps the time down:
 
 - The whole-VCO benches simulate the core with its merged fingers (see Layout), which took about a
   quarter off every run.
