@@ -425,11 +425,11 @@ def main():
         raise waveform.WaveformError("the whole VCO does not run at any control level")
     if disagree:
         print(f"the model runs where the transistors stop, at vctrl {', '.join(f'{v:.2f}' for v in disagree)} V")
-    read = max(abs(error) for error in errors)
+    worst = max(abs(error) for error in errors)
     if unread:
         print(f"the transistors run too slowly for the window at vctrl {', '.join(f'{v:.2f}' for v in unread)} V; "
-              f"over the {len(errors)} levels read running the largest error is {read:.3f} %")
-        errors.append(100.0)
+              f"over the {len(errors)} levels read running the largest error is {worst:.3f} %")
+        worst = 100.0
     oscillating = [point["vctrl"] for point in reference.values() if point["ring"].status == "running"] + unread
 
     predicted = 20 * math.log10(abs(pushing) * TONE_AMPLITUDE / TONE_FREQ / 2)
@@ -442,7 +442,7 @@ def main():
     print(f"spur_dbc taken from the model's clock at {peak / 1e9:.4f} GHz (vctrl {spur_control:.4f} V), "
           f"{1e3 * TONE_AMPLITUDE:.0f} mV at {TONE_FREQ / 1e6:.0f} MHz on vdd33")
     print(f"static_mhz_per_v = {abs(push_dc) / 1e6:.4f}")
-    print(f"err_pct = {max(abs(error) for error in errors):.4f}")
+    print(f"err_pct = {worst:.4f}")
     print(f"spur_dbc = {spur:.3f}")
     print(f"model bench: {time.time() - began:.0f} s")
 
