@@ -451,8 +451,8 @@ at the same corner (``doc/model.rst``). It draws no supply current and leaves ou
 
 The model's error is against the whole VCO's tuning curve with the extracted core, over the levels at
 which both the model and the transistors run, and the specification allows 3 %. At the bottom of the
-control range the VCO does not stop. Its ring relaxes, and its frequency falls from about 0.3 GHz to a few
-MHz (0.093 GHz at tt with vctrl 0.6 V), where the model has no clock. The specification's 3 % is
+control range the VCO, once running, does not stop. Its ring relaxes, and its frequency falls from about
+0.3 GHz to a few MHz (0.093 GHz at tt with vctrl 0.6 V), where the model has no clock. The specification's 3 % is
 therefore missed at every corner (``signoff/pending``). The spur misses the stretch goal of −40 dBc,
 because the regulator passes about 60 to 70 MHz/V of pushing at 50 MHz where its static pushing is only
 2 to 4 MHz/V. The path that carries it has not been traced yet.

@@ -361,14 +361,17 @@ the bottom levels read over 40 ns of a 100 ns run, the bench gave 100 % at ff_ho
 ramp now runs to 0.2 V, below the ring's last cycle at every corner, and ring_stop moved to 0.481 V at
 ff_hot, where the model is 1.6 % off at 0.5 V (commit a443747).
 
-The longer windows then showed that the whole VCO has no stop at the bottom of the control range. Its ring
-relaxes (V− charges slowly, then snaps), and the frequency falls smoothly to a few MHz: 0.093 GHz at tt
-with vctrl 0.6 V, and in runs of single levels outside the bench (commit e9956df, up to 400 ns from the
-operating point), 0.026 GHz at 0.5 V and about 6 MHz at 0.4 V. Below about 0.09 GHz no affordable window
-reads it, so a level that makes too few cycles counts as stopped only when its ring node is at rest, and
-otherwise as a 100 % error. Three floors were tried for ring_stop on the four corners. At 0.25 GHz the
-model stays within 0.5 % of the ring alone wherever it runs and is stopped at tt with vctrl 0.6 V. At 0.08
-GHz it is 7.1 % high there, and the fit's residual grows to 3.7 % at ff_hot. At 0.05 GHz, with the ramp
-slowed to 0.5 mV/ns, residuals reach 8.3 % and the band's errors 4.1 %. A fifth-order polynomial of vring
-with a hard stop can't follow a frequency that falls thirtyfold over 0.2 V, so the 0.25 GHz floor stays
-and model_agreement is missed at every corner.
+The longer windows then showed that the whole VCO, once running, has no stop at the bottom of the control
+range. Its ring relaxes (V− charges slowly, then snaps), and the frequency falls smoothly to a few MHz:
+0.093 GHz at tt with vctrl 0.6 V, and in runs of single levels outside the bench (commit e9956df, up to
+400 ns from the operating point), 0.026 GHz at 0.5 V and about 6 MHz at 0.4 V. These levels were read
+after the bench's kick. Without it the VCO stayed at its balance point at tt with 0.5 and 0.6 V and at
+ss_hot with 0.6 V (commit 5c61303), but a slow walk down with the ring running reached 0.6 V at tt and
+ss_hot still running. Below about 0.09 GHz no affordable window reads it, so a level that makes too few
+cycles counts as stopped only when its ring node is at rest, and otherwise as a 100 % error. Three floors
+were tried for ring_stop on the four corners. At 0.25 GHz the model stays within 0.5 % of the ring alone
+wherever it runs and is stopped at tt with vctrl 0.6 V. At 0.08 GHz it is 7.1 % high there, and the fit's
+residual grows to 3.7 % at ff_hot. At 0.05 GHz, with the ramp slowed to 0.5 mV/ns, residuals reach 8.3 %
+and the band's errors 4.1 %. A fifth-order polynomial of vring with a hard stop can't follow a frequency
+that falls thirtyfold over 0.2 V, so the 0.25 GHz floor stays and model_agreement is missed at every
+corner.

@@ -241,12 +241,17 @@ supply_spur too.
      - 164
 
 Wherever both run, the model is within 1.6 % of the transistors, and it stays within 0.5 % of the ring
-alone over its own fit. What misses is the bottom of the control range, where the whole VCO does not stop.
-Its ring relaxes there (V− charges slowly and then snaps), and the frequency falls smoothly from about
-0.3 GHz to a few MHz. The bench reads 0.093 GHz at tt with vctrl 0.6 V, where the model has no clock.
-Single levels run outside the bench on commit e9956df, 400 ns from the operating point, gave about
-0.026 GHz at tt with 0.5 V, 6 MHz with 0.4 V and 3 MHz at ss_cold with 0.6 V. ss_cold with 0.5 V was
-the one level whose ring was at rest. The model's fifth-order polynomial of vring can't follow a frequency
+alone over its own fit. What misses is the bottom of the control range, where the whole VCO, once
+running, does not stop. Its ring relaxes there (V− charges slowly and then snaps), and the frequency falls
+smoothly from about 0.3 GHz to a few MHz. The bench reads 0.093 GHz at tt with vctrl 0.6 V, where the
+model has no clock. Single levels run outside the bench on commit e9956df, 100 to 400 ns from the
+operating point with the same kick, gave about 0.026 GHz at tt with 0.5 V, 6 MHz with 0.4 V and 3 MHz at
+ss_cold with 0.6 V. ss_cold with 0.5 V was the one level whose ring was at rest. Note that the kick
+matters down there. Without it, runs of 200 ns on commit 5c61303 stayed at the balance point at tt with
+0.5 and 0.6 V and at ss_hot with 0.6 V, while ff_hot with 0.5 V started by itself (0.282 GHz). The
+running state is the one a user meets when vctrl falls with the ring running: walked down at 0.5 mV/ns,
+the VCO ran on to the end of the walk at tt and ss_hot (vctrl 0.52 V) and ff_hot (0.40 V), and to 0.67 V
+at ss_cold. The model's fifth-order polynomial of vring can't follow a frequency
 that falls thirtyfold over 0.2 V, and lower floors for ring_stop made both the tail and the band worse
 (``doc/design_failures.rst``), so the miss is listed in ``signoff/pending``. In a PLL a clock far below
 its target and no clock at all both leave the phase detector pumping up.
@@ -282,7 +287,8 @@ What the model leaves out
 -------------------------
 
 - Supply currents. The model draws nothing from vdd33 or vdd, and its clock has a 50 % duty cycle.
-- The relaxation tail below ring_stop, where the VCO still runs at 0.3 GHz down to a few MHz.
+- The relaxation tail below ring_stop, where the VCO, once running, still runs at 0.3 GHz down to a few
+  MHz.
 - Noise and jitter.
 - The enable and start-up sequence. With en low the target falls to 0 V through the regulator pole and the
   clock stays low, but the bias start and the ring's start from rest are not modelled.

@@ -49,8 +49,8 @@ every binding row and every row of our own was met, and the four planted faults 
 rows supply_spur and period_jitter were not met, and they gate nothing. What is still open is listed in
 `signoff/pending`.
 
-The model bench has since read the bottom of the tuning curve over longer windows (commit a443747). The
-whole VCO does not stop there, and the model does not follow it, so model_agreement is missed at every
+The model bench has since read the bottom of the tuning curve over longer windows (commit a443747). Once
+running, the whole VCO does not stop there, and the model does not follow it, so model_agreement is missed at every
 corner and stands in `signoff/pending`. Its row below is from `make model-params` on commit 707de8b, with
 the largest error over the levels at which both run in brackets. The clean-clone `.ci/run` of commit
 dfa72c5 gave the same model figures and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the VCO,
